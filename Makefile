@@ -1,0 +1,39 @@
+# Yucla and its IHP SG13G2 blocks
+
+KIT := $(PDK_ROOT)/ihp-sg13g2
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
+
+NPN_COUNTS = $(shell echo 'source sized/lna.tcl; puts "$$q1_nx $$q2_nx"' | tclsh)
+
+.PHONY: all test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: build/gds/hbt_pair.gds
+
+build/pcells/npn13G2.gds: layout/pcells.py sized/lna.tcl
+	@mkdir -p $(@D)
+	klayout -zz -rd nx="$(NPN_COUNTS)" -rd out=$@ -r layout/pcells.py
+
+build/gds/hbt_pair.gds: layout/hbt_pair.tcl sized/lna.tcl build/pcells/npn13G2.gds
+	@mkdir -p $(@D) build/logs
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hbt_pair.tcl < /dev/null > build/logs/hbt_pair.magic.log 2>&1 \
+	    || { tail -n 20 build/logs/hbt_pair.magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# sign-off first, so that the unit tests' count closes the output
+test: all
+	@status=0; \
+	signoff run signoff/lna.toml || status=1; \
+	tclsh tests/run.tcl || status=1; \
+	exit $$status
+
+unit: all
+	tclsh tests/run.tcl
+
+signoff: all
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

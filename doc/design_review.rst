@@ -1,0 +1,92 @@
+Design review
+=============
+
+The first plan of the LNA was reviewed for ordinary operation, for limits and mode changes, and for budgets. The table below holds each finding with the fix that the plan took and the test or run that is to hold the design to it. The column "today" says whether that test or run exists in this repository now. Most of them come with the parts they cover, which are not built yet, and every such part has its row in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 24 16
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+     - today
+   * - 1
+     - L3 of 23 pH is below the smallest drawable one-turn octagon (about 33 pH before its feeds). With a drawable 43 pH the design misses S11 at fast_cold, and the halve_l3 fault cannot be built.
+     - serious
+     - The smallest drawable spiral is a hard bound of the sizing. halve_l3 puts a second identical L3 in parallel.
+     - a Yucla test that refuses an inductance below the smallest spiral, and the halve_l3 fault
+     - to come with ``yucla size`` and the spirals (``yucla:fault:halve_l3``)
+   * - 2
+     - 40 pH in the loop from Q2's base through the VB2 capacitor pulls mu to 0.968 at 100 GHz, and the capacitance-only extraction cannot see it.
+     - serious
+     - The VB2 cap_cmim sits against Q2 inside hbt_pair with its ground on Q1's emitter ground, and the loop stays under 10 pH. Yucla holds mu of at least 1.05 with twice its wiring estimates.
+     - the drawn loop report of hbt_pair and its test; later the mu_wired check and a Yucla test with a 40 pH loop
+     - the hbt_pair loop report and test ``loop-length`` exist; mu_wired and the Yucla test come with the LNA netlist
+   * - 3
+     - The bottom plate of CIN (15 to 20 fF) and a pad 15 % above prediction take S11 to -9.4 dB at the extremes.
+     - serious
+     - Yucla predicts every fixed capacitance on the input and output nodes within 10 % of extraction and sizes for S11 of at most -11.5 dB with the cap corner applied. The Gamma agreement tolerance is 0.05.
+     - the agreement check, the capacitance comparison with extraction, and the S11 row at each corner
+     - to come (``yucla:agreement:zin``, ``lna:spec:s11``)
+   * - 4
+     - Faults that break LVS also stop the extraction, so a full build of the fault copy fails and is no catch.
+     - serious
+     - emitter_length, swapped_rf_pins and no_q1_ring build only the GDS and the schematic views. ``make pex`` empties its output folder first.
+     - the faults check of ``signoff run``
+     - to come with the faults (``yucla:fault:*``)
+   * - 5
+     - VB2 (1.77 to 2.04 V) lies above VDD12, so a 1.2 V device on that node would see up to 2 V.
+     - serious
+     - VB2 comes from an rppd divider on VCC gated by an hv device, in its own cell vb2_bias. No lv device sees a node above VDD12.
+     - the enable bench at each corner and a bias test of the largest voltage across each lv device
+     - to come with the bias cell and vb2_bias (``bias:*``, ``lna:spec:settle``)
+   * - 6
+     - The schematic holds no pads, so it cannot agree with a prediction that includes the 40 fF pad (Gamma moves by 0.13 to 0.21).
+     - serious
+     - The agreement benches add Yucla's predicted pad and wiring capacitance at the ports. The prediction is also compared with the extracted LNA.
+     - the agreement check
+     - to come (``yucla:agreement:zin``, ``yucla:agreement:nf``)
+   * - 7
+     - Q2 with Nx = 4 heats by 36 to 40 K and reaches 121 C at slow_hot, close to the model's 125 C.
+     - minor
+     - Q2 takes Nx = 6 (hbt_pair draws Nx = 6). Yucla reports the junction temperature rise from the model's thermal node.
+     - a sizing test on the junction temperature, and the slow_hot corner
+     - to come with ``yucla characterise`` and the LNA benches
+   * - 8
+     - The plan said that RD sets mu at the low end, but L4 shorts RD there, and mu at 1 GHz is set by COUT and the loss of L4.
+     - minor
+     - The plan was corrected, and Yucla holds mu of at least 1.05.
+     - the mu row and mu_wired
+     - to come (``lna:spec:mu``)
+   * - 9
+     - Below the band mu stays at about 1/abs(S22), 1.0001, whatever the sizing, because the output is almost purely reactive through COUT.
+     - serious
+     - An rppd RSH of about 650 ohm from RFOUT to ground.
+     - the mu row at each corner, and mu_wired
+     - to come (``lna:spec:mu``)
+
+The loop of finding 2 is reported by the layout script in ``build/reports/hbt_pair_loop.txt``. It counts each via stack by its height in the kit's layer stack and each lateral leg by its drawn centre line. The present drawing gives 11.93 um, or 6.0 to 9.5 pH at 0.5 to 0.8 pH/um (``make``, layout/hbt_pair.tcl), and the test ``loop-length`` holds the figure to a hand calculation from the placement.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 20 16
+
+   * - #
+     - case
+     - rule
+     - covered by
+     - today
+   * - 1
+     - Mismatch has no budget. At fast_cold the plan expects 10.75 mA against the 12 mA supply limit, a margin of 11.6 %. Three sigma of mirror mismatch (about 15 % at 5 % sigma) would take the supply to about 12.4 mA, and the same spread downwards at slow_hot costs S21 and NF.
+     - The bias current of Q1 has a three-sigma mismatch budget of 10 % about its mean, shared by the NMOS and PMOS mirrors and the QR to Q1 ratio, which leaves 1.6 % of the fast_cold supply margin for the rest. Shared by root sum of squares, each of the three stages may spread by at most 5.8 % in three sigma (a sigma/mean of 1.9 %), which sets the area and overdrive of its devices.
+     - the rows s11_mismatch, s21_mismatch, nf_mismatch and supply_mismatch of ``signoff/lna.toml``, 40 fixed seeds at slow_hot and fast_cold against the locked limits
+     - rows written, open until the benches and the bias cell exist (``lna:spec:*_mismatch``)
