@@ -6,7 +6,7 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 NPN_COUNTS = $(shell echo 'source sized/lna.tcl; puts "$$q1_nx $$q2_nx"' | tclsh)
 
-.PHONY: all test unit signoff clean
+.PHONY: all test unit signoff characterise clean
 .DELETE_ON_ERROR:
 
 all: build/gds/hbt_pair.gds
@@ -34,6 +34,12 @@ unit: all
 
 signoff: all
 	signoff run signoff/lna.toml
+
+# the committed transistor tables, from the kit's models at each corner
+characterise:
+	for corner in tt slow_hot fast_cold; do \
+	    bin/yucla characterise -corner $$corner -out sized/npn13g2_$$corner.table || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,0 +1,121 @@
+namespace eval yucla::kit {
+    variable modelsections {typ hbt_typ wcs hbt_wcs bcs hbt_bcs}
+}
+
+# Folder of a process kit under PDK_ROOT
+proc yucla::kit::root {kit} {
+    if {![info exists ::env(PDK_ROOT)]} {
+        error "yucla: PDK_ROOT is not set"
+    }
+    set path [file join $::env(PDK_ROOT) $kit]
+    if {![file isdirectory [file join $path libs.tech ngspice]]} {
+        error "yucla: kit $kit is not under $::env(PDK_ROOT)"
+    }
+    return $path
+}
+
+# Reads the value of one TOML line: a string, a number, a boolean or a flat inline table.
+proc yucla::kit::toml_value {text where} {
+    set text [string trim $text]
+    if {[regexp {^"([^"]*)"$} $text -> string]} {
+        return $string
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    if {$text in {true false}} {
+        return [expr {$text eq "true"}]
+    }
+    if {[regexp {^\{(.*)\}$} $text -> body]} {
+        set table {}
+        foreach pair [split $body ,] {
+            if {![regexp {^\s*([A-Za-z0-9_]+)\s*=\s*(.+?)\s*$} $pair -> key value]} {
+                error "yucla: $where: cannot read the inline table entry '$pair'"
+            }
+            dict set table $key [toml_value $value $where]
+        }
+        return $table
+    }
+    error "yucla: $where: cannot read the value '$text'"
+}
+
+# Corners of a limits file, as a dict from corner name to its keys
+proc yucla::kit::corners {limits} {
+    if {[catch {open $limits r} channel]} {
+        error "yucla: cannot read $limits"
+    }
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set corners {}
+    set section ""
+    set current {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {^([^"#]*("[^"]*"[^"#]*)*)#.*$} $line {\1}]]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp {^\[\[([a-z_]+)\]\]$} $line -> name]} {
+            if {$section eq "corner"} {
+                dict set corners [dict get $current name] $current
+            }
+            set section $name
+            set current {}
+            continue
+        }
+        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $line -> key value]} {
+            error "yucla: $limits:$number: cannot read '$line'"
+        }
+        set value [toml_value $value "$limits:$number"]
+        if {$section eq "corner"} {
+            dict set current $key $value
+        }
+    }
+    if {$section eq "corner"} {
+        dict set corners [dict get $current name] $current
+    }
+    if {[dict size $corners] == 0} {
+        error "yucla: $limits has no corner"
+    }
+    dict for {name corner} $corners {
+        foreach key {hbt temp} {
+            if {![dict exists $corner $key]} {
+                error "yucla: corner $name of $limits has no $key"
+            }
+        }
+    }
+    return $corners
+}
+
+proc yucla::kit::corner {limits name} {
+    set corners [corners $limits]
+    if {![dict exists $corners $name]} {
+        error "yucla: unknown corner $name (the corners are [join [dict keys $corners] {, }])"
+    }
+    return [dict get $corners $name]
+}
+
+# Model section of cornerHBT.lib for a corner's hbt key
+proc yucla::kit::hbt_section {hbt} {
+    variable modelsections
+    if {![dict exists $modelsections $hbt]} {
+        error "yucla: no HBT model section for hbt = $hbt"
+    }
+    return [dict get $modelsections $hbt]
+}
+
+# Writes the kit's .spiceinit into a run folder, with ngspice held to one thread.
+proc yucla::kit::spiceinit {kit folder} {
+    set source [file join [root $kit] libs.tech ngspice .spiceinit]
+    if {[catch {open $source r} channel]} {
+        error "yucla: kit $kit has no ngspice .spiceinit"
+    }
+    set text [read $channel]
+    close $channel
+    set channel [open [file join $folder .spiceinit] w]
+    puts -nonewline $channel $text
+    puts $channel "set num_threads=1"
+    close $channel
+}

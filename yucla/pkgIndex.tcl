@@ -1,0 +1,6 @@
+package ifneeded yucla 0.1 [list apply {{dir} {
+    foreach file {kit.tcl spice.tcl table.tcl characterise.tcl cli.tcl} {
+        source [file join $dir $file]
+    }
+    package provide yucla 0.1
+}} $dir]

@@ -13,6 +13,8 @@ On a fresh machine two commands do everything:
 | `make` | builds the netlists and the GDS into `build/` |
 | `make test` | runs the sign-off and every test, and closes with a line `N passed, N failed` |
 
+`bin/yucla help` lists Yucla's commands. `make characterise` runs `bin/yucla characterise` at the three corners and rewrites the committed transistor tables in `sized/` (doc/yucla.rst).
+
 `bash .ci/run` is what CI runs. It installs what the machine lacks, builds everything from source and calls `make test`.
 
 ## Tools
