@@ -57,7 +57,7 @@ Findings of the first review
      - minor
      - Q2 takes Nx = 6 (hbt_pair draws Nx = 6). Yucla reports the junction temperature rise from the model's thermal node.
      - a sizing test on the junction temperature, and the slow_hot corner
-     - to come with ``yucla characterise`` and the LNA benches
+     - ``yucla characterise`` reports the rise (trise_k) in every table row, held to a hand calculation by test ``junction-rise-by-hand``. The sizing test comes with ``yucla size``.
    * - 8
      - The plan said that RD sets mu at the low end, but L4 shorts RD there, and mu at 1 GHz is set by COUT and the loss of L4.
      - minor

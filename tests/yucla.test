@@ -68,8 +68,8 @@ test tt-ft-peak {at tt the fT peak lies at 35 to 50 mA/um2 and is 300 to 400 GHz
 
 test tt-nfmin-least {at tt the least NFmin at 30 GHz lies below 10 mA/um2} -body {
     set least [yucla::table::least [yucla::table::amplifying $plan 30] nfmin30_db]
-    list [expr {[dict get $least density_ma_um2] < 10}] [expr {[dict get $least density_ma_um2] > 1}]
-} -result {1 1}
+    yucla::table::within [dict get $least density_ma_um2] 0 10
+} -result 1
 
 # pickers
 
@@ -99,8 +99,9 @@ test pickers-empty {a picker on no rows fails} -body {
 
 test limits-just-past {values just past each limit of the tt figures fall outside} -body {
     list [yucla::table::within 34.99 35 50] [yucla::table::within 35.0 35 50] [yucla::table::within 50.0 35 50] \
-        [yucla::table::within 50.01 35 50] [yucla::table::within 299.9 300 400] [yucla::table::within 400.1 300 400]
-} -result {0 1 1 0 0 0}
+        [yucla::table::within 50.01 35 50] [yucla::table::within 299.9 300 400] [yucla::table::within 400.1 300 400] \
+        [yucla::table::within 10.01 0 10]
+} -result {0 1 1 0 0 0 0}
 
 test amplifying-filter {rows whose gm / 2 pi C lies at or below the frequency are left out} -body {
     set rows [list [dict create ft_cap_ghz 29.9] [dict create ft_cap_ghz 30.0] [dict create ft_cap_ghz 30.1]]
@@ -252,6 +253,21 @@ test noise-second-simulation {NFmin, Rn and Zopt at 30 GHz give the .noise figur
     set nf_parameters [expr {10 * log10($f)}]
     expr {abs($nf_noise - $nf_parameters) < 0.1}
 } -result 1
+
+# corners
+
+test limits-corners {the corners and their temperatures are read from the limits file} -body {
+    set corners [yucla::kit::corners signoff/lna.limits.toml]
+    lmap name {tt slow_hot fast_cold} {list $name [dict get $corners $name hbt] [dict get $corners $name temp]}
+} -result {{tt typ 27} {slow_hot wcs 85} {fast_cold bcs -40}}
+
+test limits-garbled {a limits file with a line that does not parse fails} -body {
+    set path [file join $scratch garbled.toml]
+    set channel [open $path w]
+    puts $channel "\[\[corner\]\]\nname = \"tt\"\nhbt = \"typ\"\ntemp 27"
+    close $channel
+    yucla::kit::corners $path
+} -returnCodes error -match glob -result {*:4: cannot read 'temp 27'}
 
 # command line
 
