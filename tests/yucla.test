@@ -16,10 +16,6 @@ proc read_file {path} {
     return $text
 }
 
-proc row {args} {
-    return $args
-}
-
 # yucla run in a child, returning its exit code and what it printed
 proc yucla_exit {environment args} {
     set saved {}

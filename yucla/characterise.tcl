@@ -7,7 +7,6 @@ namespace eval yucla::characterise {
     variable base_start 0.66
     variable base_step 0.01
     variable base_points 35
-    variable noise_frequencies {22 30 38}
     variable columns {
         nx vce_v vbe_v ic_ma ib_ua density_ma_um2 gm_ms cbe_ff cbc_ff rb_ohm
         ft_ghz ft_cap_ghz trise_k
