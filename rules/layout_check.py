@@ -1,10 +1,13 @@
-# Our own rules for HBT rings and spiral shields, on GDS files: layout_check.py FILE.gds ...
+# Our own rules for HBT rings and spirals, on GDS files: layout_check.py [--sized FILE] FILE.gds ...
 #
 # A shape is tied to GND when it belongs to the metal that a text GND on a metal text layer
 # (8/25 Metal1 up to 134/25 TopMetal2) touches, traced through vias from Metal1 up to TopMetal2.
 # Contacts, diffusion and the substrate are not followed, and TopMetal1 and TopMetal2 inside an IND
-# box are no wiring, as in the kit's LVS deck.
+# box are no wiring for it, as in the kit's LVS deck. The spiral rules trace them inside each box on
+# their own, from the pin LA to the pin LB.
+import argparse
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -16,6 +19,11 @@ CONTACT_REACH_UM = 1.0
 SHIELD_COVER_MIN = 0.5
 SHIELD_STRIP_MAX_UM = 10.0
 
+# A spiral is drawn in whole steps of the kit's 5 nm grid and layout/spiral.tcl refuses a sized value
+# off that grid, so its drawn w, s and d equal the sized ones exactly. Half a step only takes up the
+# rounding of a decimal value to the GDS unit.
+SPIRAL_TOLERANCE_UM = 0.0025
+
 GROUND = "GND"
 
 # GDS layer and datatype
@@ -25,11 +33,16 @@ CONT = [(6, 0)]
 PSD = [(14, 0)]
 TRANS = [(26, 0)]
 IND = [(27, 0)]
+IND_PIN = [(27, 2)]
 NWELL = [(31, 0)]
 MIM = [(36, 0)]
 PWELL_BLOCK = [(46, 21)]
 TOPVIA1 = (125, 0)
 VMIM = [(129, 0)]
+TOPVIA2 = [(133, 0)]
+
+LEADS = ("LA", "LB")
+SPIRAL_CELL = re.compile(r"spiral_l([0-9]+)")
 
 # metal layer numbers with the via above each
 METALS = [
@@ -99,6 +112,20 @@ class Cell:
                     name = instance.property(61) or self.layout.cell(instance.cell_index).name
                     box = shapes.shape().bbox().transformed(shapes.trans())
                     names.append((box.center(), str(name)))
+                shapes.next()
+        return names
+
+    # name of the cell that holds each shape, by position
+    def owner_names(self, layers):
+        names = []
+        for layer, datatype in layers:
+            index = self.layout.find_layer(layer, datatype)
+            if index is None:
+                continue
+            shapes = self.top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                box = shapes.shape().bbox().transformed(shapes.trans())
+                names.append((box.center(), self.layout.cell(shapes.cell_index()).name))
                 shapes.next()
         return names
 
@@ -242,7 +269,213 @@ def shield_violations(cell, ground):
     return boxes.count(), messages
 
 
-def check(path):
+# sized design
+
+class Sized:
+    def __init__(self, path):
+        if not os.path.isfile(path):
+            raise Unreadable(f"{path}: no such file")
+        self.path = path
+        self.values = {}
+        try:
+            with open(path) as file:
+                lines = file.read().splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            raise Unreadable(f"{path}: cannot read it ({error})")
+        for number, line in enumerate(lines, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            words = text.split()
+            if len(words) != 3 or words[0] != "set":
+                raise Unreadable(f"{path}: line {number} is not 'set NAME VALUE': {text}")
+            self.values[words[1]] = words[2]
+
+    # {key: (name, value)} of spiral N, or the first value missing
+    def spiral(self, index):
+        found = {}
+        for key in ("w", "s", "d", "nr"):
+            name = f"l{index}_{key}"
+            try:
+                value = int(self.values[name]) if key == "nr" else float(self.values[name])
+            except (KeyError, ValueError):
+                return None, name
+            found[key] = (name, value)
+        return found, None
+
+
+# spirals
+
+BOX_SIDES = ("bottom", "left", "right", "top")
+
+# rotation that takes a side of the IND box to the bottom
+TO_BOTTOM = {"bottom": db.Trans.R0, "left": db.Trans.R90, "right": db.Trans.R270, "top": db.Trans.R180}
+
+
+def sides_touched(box, pin):
+    frame = box.bbox()
+    edges = {
+        "bottom": db.Edge(frame.left, frame.bottom, frame.right, frame.bottom),
+        "left": db.Edge(frame.left, frame.bottom, frame.left, frame.top),
+        "right": db.Edge(frame.right, frame.bottom, frame.right, frame.top),
+        "top": db.Edge(frame.left, frame.top, frame.right, frame.top),
+    }
+    return {side for side in BOX_SIDES if not pin.interacting(db.Edges([edges[side]])).is_empty()}
+
+
+# TopMetal2 and TopMetal1 joined to a pin through TopVia2
+def lead_net(topmetal2, topvia2, topmetal1, pin):
+    upper = topmetal2.interacting(pin)
+    lower = topmetal1.interacting(pin)
+    while True:
+        cuts = topvia2.interacting(upper + lower)
+        grown_upper = topmetal2.interacting(cuts + pin)
+        grown_lower = topmetal1.interacting(cuts + pin)
+        if grown_upper.count() == upper.count() and grown_lower.count() == lower.count():
+            return upper + lower
+        upper, lower = grown_upper, grown_lower
+
+
+# (start, end) of the region's pieces along a horizontal or vertical cut, in order
+def cut(region, x1, y1, x2, y2):
+    pieces = []
+    for edge in (db.Edges([db.Edge(x1, y1, x2, y2)]) & region).merged().each():
+        ends = (edge.p1.x, edge.p2.x) if y1 == y2 else (edge.p1.y, edge.p2.y)
+        pieces.append((min(ends), max(ends)))
+    return sorted(pieces)
+
+
+# Turns, traces and spaces across the octagon's centre, with its leads at the bottom of the frame.
+# The bottom side holds the leads and the underpass, so the feed below the octagon stands in for it.
+def measure(spiral, frame):
+    outline = spiral.bbox()
+    size = outline.width()
+    centre_x = outline.center().x
+    centre_y = outline.top - size // 2
+    feed_y = (frame.bottom + outline.top - size) // 2
+
+    across = cut(spiral, frame.left, centre_y, frame.right, centre_y)
+    left = [piece for piece in across if piece[1] <= centre_x]
+    right = [piece for piece in across if piece[0] >= centre_x]
+    centre = [piece for piece in across if piece[0] < centre_x < piece[1]]
+    sides = [
+        ("on its left side", left),
+        ("on its top side", cut(spiral, centre_x, centre_y, centre_x, frame.top)),
+        ("on its right side", right),
+    ]
+    feed = ("in its feed", cut(spiral, frame.left, feed_y, frame.right, feed_y))
+    inner = right[0][0] - left[-1][1] if left and right and not centre else None
+    return sides, feed, inner, bool(centre)
+
+
+# the measured value furthest from the sized one, first in order among equals
+def furthest(measured, sized):
+    return max(measured, key=lambda item: abs(item[0] - sized), default=None)
+
+
+def geometry_violations(what, at, spiral, frame, values, dbu):
+    if spiral.is_empty():
+        return [f"{what}: no TopMetal2 inside it to measure, at {at}"]
+    sides, feed, inner, centre = measure(spiral, frame)
+    messages = []
+
+    nr_name, nr = values["nr"]
+    turns = furthest([(len(pieces), where) for where, pieces in sides], nr)
+    if turns[0] != nr:
+        messages.append(f"{what}: its spiral has {plural(turns[0], 'turn')} {turns[1]}, and {nr_name} is {nr}, at {at}")
+    if len(feed[1]) != 2:
+        messages.append(f"{what}: {plural(len(feed[1]), 'TopMetal2 lead')} {feed[0]}, not 2, at {at}")
+
+    widths = []
+    spaces = []
+    for where, pieces in sides + [feed]:
+        widths += [((end - start) * dbu, where) for start, end in pieces]
+        spaces += [((after[0] - before[1]) * dbu, where) for before, after in zip(pieces, pieces[1:])]
+    for found, key, wording in ((widths, "w", "its trace is {} um wide {}"), (spaces, "s", "its traces are {} um apart {}")):
+        name, sized = values[key]
+        worst = furthest(found, sized)
+        if worst is not None and abs(worst[0] - sized) > SPIRAL_TOLERANCE_UM + 1e-9:
+            messages.append(f"{what}: {wording.format(f'{worst[0]:.3f}', worst[1])}, and {name} is {sized:g} um, at {at}")
+
+    name, sized = values["d"]
+    if centre:
+        messages.append(f"{what}: TopMetal2 crosses the centre of its spiral, at {at}")
+    elif inner is not None and abs(inner * dbu - sized) > SPIRAL_TOLERANCE_UM + 1e-9:
+        messages.append(f"{what}: its inner size is {inner * dbu:.3f} um, and {name} is {sized:g} um, at {at}")
+    return messages
+
+
+# In every IND box LA and LB must be joined on TopMetal2, TopVia2 and TopMetal1 inside it, and the
+# spiral must be drawn as sized for the cell spiral_lN that holds the box.
+def spiral_violations(cell, sized):
+    dbu = cell.dbu
+    boxes = cell.region(IND)
+    if boxes.is_empty():
+        return []
+
+    pins = cell.region(IND_PIN)
+    texts = cell.texts(27)
+    topmetal2 = cell.metal(134)
+    topmetal1 = cell.metal(126)
+    topvia2 = cell.region(TOPVIA2)
+    names = cell.instance_names(IND)
+    owners = cell.owner_names(IND)
+
+    messages = []
+    for box in in_order(boxes):
+        what = label("IND box", box, names)
+        at = place(box.bbox(), dbu)
+        box_region = db.Region(box)
+        edge_pins = pins.interacting(box_region.edges())
+
+        # pins
+        leads = {}
+        for lead in LEADS:
+            others = [other for other in LEADS if other != lead]
+            found = edge_pins.interacting(texts.with_text(lead, False))
+            for other in others:
+                found = found.not_interacting(texts.with_text(other, False))
+            if found.is_empty():
+                messages.append(f"{what}: no IND pin {lead} (27/2 under a text {lead} on 27/25) on its edge, at {at}")
+            elif found.count() > 1:
+                messages.append(f"{what}: {found.count()} IND pins {lead} on its edge, not one, at {at}")
+            else:
+                leads[lead] = found & box_region
+
+        # LA to LB
+        if len(leads) == len(LEADS):
+            net = lead_net(topmetal2 & box_region, topvia2 & box_region, topmetal1 & box_region, leads["LA"])
+            if net.interacting(leads["LB"]).is_empty():
+                messages.append(f"{what}: LA and LB are not joined on TopMetal2, TopVia2 and TopMetal1 inside it, at {at}")
+
+        # sized values of its cell
+        cells = sorted({name for point, name in owners if box.inside(point)})
+        match = SPIRAL_CELL.fullmatch(cells[0]) if len(cells) == 1 else None
+        if match is None:
+            kind = "cell" if len(cells) == 1 else "cells"
+            messages.append(f"{what}: drawn in {kind} {' and '.join(cells)}, not in one cell spiral_lN, "
+                            f"so no sized spiral matches it, at {at}")
+            continue
+        values, missing = sized.spiral(match.group(1))
+        if values is None:
+            messages.append(f"{what}: {sized.path} gives no number {missing} for cell {cells[0]}, at {at}")
+            continue
+
+        # geometry, turned so that the leads leave through the bottom
+        if len(leads) != len(LEADS):
+            continue
+        common = sides_touched(box, leads["LA"].sized(1)) & sides_touched(box, leads["LB"].sized(1))
+        if len(common) != 1:
+            messages.append(f"{what}: its LA and LB pins are not on one edge of it, at {at}")
+            continue
+        turn = db.Trans(TO_BOTTOM[common.pop()])
+        spiral = (topmetal2 & box_region).transformed(turn)
+        frame = box.bbox().transformed(turn)
+        messages += geometry_violations(what, at, spiral, frame, values, dbu)
+    return messages
+
+
+def check(path, sized):
     if not os.path.isfile(path):
         raise Unreadable(f"{path}: no such file")
     layout = db.Layout()
@@ -260,7 +493,7 @@ def check(path):
         ground = ground_metal1(cell)
         device_count, ring_messages = ring_violations(cell, ground)
         box_count, shield_messages = shield_violations(cell, ground)
-        messages = ring_messages + shield_messages
+        messages = ring_messages + shield_messages + spiral_violations(cell, sized)
         if device_count == 0 and box_count == 0:
             messages.append("no npn13G2 (TRANS 26/0) and no IND box (27/0), so nothing was checked")
         for message in messages:
@@ -271,15 +504,24 @@ def check(path):
     return failures
 
 
-def main(paths):
-    if not paths:
-        print("usage: layout_check.py FILE.gds ...")
+def main(arguments):
+    parser = argparse.ArgumentParser(prog="layout_check.py")
+    parser.add_argument("--sized", default="sized/lna.tcl", help="sized design with each spiral's w, s, d and nr")
+    parser.add_argument("paths", nargs="+", metavar="FILE.gds")
+    options = parser.parse_args(arguments)
+    paths = options.paths
+    try:
+        sized = Sized(options.sized)
+    except Unreadable as error:
+        print(f"layout_check: {error}")
+        print("layout_check: FAIL, the sized design was not read")
         return 2
+
     failures = 0
     unreadable = 0
     for path in paths:
         try:
-            failures += check(path)
+            failures += check(path, sized)
         except Unreadable as error:
             print(f"layout_check: {error}")
             unreadable += 1

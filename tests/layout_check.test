@@ -11,9 +11,15 @@ exec $klayout_python [file join $cases draw_cases.py] $scratch
 if {[file exists build/gds/hbt_pair.gds]} {
     exec $klayout_python [file join $cases remove_ring.py] build/gds/hbt_pair.gds $scratch/hbt_pair_no_q1_ring.gds Q1
 }
+if {[file exists build/gds/spiral_l1.gds]} {
+    exec $klayout_python [file join $cases remove_via.py] build/gds/spiral_l1.gds $scratch/spiral_l1_open.gds
+}
 
-# exit code and printed lines of the check
+# exit code and printed lines of the check, against the drawn cases' sized file unless given one
 proc layout_check {args} {
+    if {[lindex $args 0] ne "--sized"} {
+        set args [linsert $args 0 --sized [file join $::cases sized.tcl]]
+    }
     set code 0
     if {[catch {exec $::klayout_python rules/layout_check.py {*}$args 2>@1} output options]} {
         set status [dict get $options -errorcode]
@@ -43,7 +49,7 @@ proc violations {output} {
 # hbt_pair
 
 test hbt-pair-clean {the built hbt_pair passes with both HBTs checked} -body {
-    lassign [layout_check build/gds/hbt_pair.gds] code output
+    lassign [layout_check --sized sized/lna.tcl build/gds/hbt_pair.gds] code output
     list $code [regexp {cell hbt_pair, 2 npn13G2, 0 IND boxes, clean} $output]
 } -result {0 1}
 
@@ -125,21 +131,121 @@ test spiral-plate {a solid Metal1 plate tied to GND fails as not slotted} -body 
     list $code [violations $output]
 } -result {1 {{IND box: the Metal1 under it is wider than 10 um, so the shield is not slotted, at (0.00, -0.50) um}}}
 
-test shield-cover {a shield under 51 % of the trace passes and under 49 % fails} -body {
+test shield-cover {a shield under 51 % of the spiral passes and under 49 % fails} -body {
     lassign [layout_check [case_file cover_49]] code output
     list [lindex [layout_check [case_file cover_51]] 0] $code [violations $output]
-} -result {0 1 {{IND box: the GND shield lies under 49.0 % of the spiral's area, less than 50 %, at (55.00, 15.00) um}}}
+} -result {0 1 {{IND box: the GND shield lies under 49.0 % of the spiral's area, less than 50 %, at (0.00, -0.50) um}}}
 
 test shield-strip {strips 10 um wide pass and 10.02 um wide fail} -body {
     lassign [layout_check [case_file strip_10_02]] code output
     list [lindex [layout_check [case_file strip_10]] 0] $code [violations $output]
-} -result {0 1 {{IND box: the Metal1 under it is wider than 10 um, so the shield is not slotted, at (10.01, 12.00) um}}}
+} -result {0 1 {{IND box: the Metal1 under it is wider than 10 um, so the shield is not slotted, at (-23.99, -0.50) um}}}
 
-test shield-pair-orders {of two boxes the bare one is named, on the right and on the left} -body {
+test shield-pair-orders {of two instances the bare one is named, on the right and on the left} -body {
     set right [layout_check [case_file pair_bare_right]]
     set left [layout_check [case_file pair_bare_left]]
     list [lindex $right 0] [violations [lindex $right 1]] [lindex $left 0] [violations [lindex $left 1]]
-} -result {1 {{IND box: no Metal1 shield under it, at (255.00, 15.00) um}} 1 {{IND box: no Metal1 shield under it, at (55.00, 15.00) um}}}
+} -result {1 {{IND box spiral_l1: no Metal1 shield under it, at (200.00, -0.50) um}} 1 {{IND box spiral_l1: no Metal1 shield under it, at (0.00, -0.50) um}}}
+
+# spirals: LA to LB and the drawn geometry
+
+test spirals-built {the four built spirals pass against sized/lna.tcl} -body {
+    set paths {}
+    foreach index {1 2 3 4} {
+        lappend paths build/gds/spiral_l$index.gds
+    }
+    lassign [layout_check --sized sized/lna.tcl {*}$paths] code output
+    list $code [regexp -all {0 npn13G2, 1 IND box, clean} $output]
+} -result {0 4}
+
+test spiral-built-open {the built spiral_l1 without the inner TopVia2 of its underpass fails} -body {
+    lassign [layout_check --sized sized/lna.tcl [case_file spiral_l1_open]] code output
+    list $code [violations $output]
+} -result {1 {{IND box: LA and LB are not joined on TopMetal2, TopVia2 and TopMetal1 inside it, at (43.02, 43.02) um}}}
+
+test spiral-turns-2 {two turns joined through both underpass vias pass} -body {
+    lassign [layout_check [case_file turns_2]] code output
+    list $code [regexp {cell spiral_l2, 0 npn13G2, 1 IND box, clean} $output]
+} -result {0 1}
+
+test spiral-open {two turns without the inner or the landing TopVia2 fail} -body {
+    set found {}
+    foreach name {open_inner_via open_landing_via} {
+        lassign [layout_check [case_file $name]] code output
+        lappend found $code [violations $output]
+    }
+    set found
+} -result {1 {{IND box: LA and LB are not joined on TopMetal2, TopVia2 and TopMetal1 inside it, at (0.00, -0.50) um}} 1 {{IND box: LA and LB are not joined on TopMetal2, TopVia2 and TopMetal1 inside it, at (0.00, -0.50) um}}}
+
+test spiral-width {a trace 2 nm wider than sized passes and 3 nm wider fails} -body {
+    lassign [layout_check [case_file width_plus_3nm]] code output
+    list [lindex [layout_check [case_file width_plus_2nm]] 0] $code [violations $output]
+} -result {0 1 {{IND box: its trace is 4.003 um wide on its left side, and l1_w is 4 um, at (0.00, -0.50) um}}}
+
+test spiral-width-orders {of two wide flats the wider one is named, on the top and on the left} -body {
+    set top [layout_check [case_file width_worse_top]]
+    set left [layout_check [case_file width_worse_left]]
+    list [violations [lindex $top 1]] [violations [lindex $left 1]]
+} -result {{{IND box: its trace is 4.005 um wide on its top side, and l1_w is 4 um, at (0.00, -0.50) um}} {{IND box: its trace is 4.005 um wide on its left side, and l1_w is 4 um, at (0.00, -0.50) um}}}
+
+test spiral-space {leads 2 nm further apart than sized pass and 3 nm fail} -body {
+    lassign [layout_check [case_file space_plus_3nm]] code output
+    list [lindex [layout_check [case_file space_plus_2nm]] 0] $code [violations $output]
+} -result {0 1 {{IND box: its traces are 2.103 um apart in its feed, and l1_s is 2.1 um, at (0.00, -0.50) um}}}
+
+test spiral-inner {an inner size 2 nm over the sized one passes and 3 nm over fails} -body {
+    lassign [layout_check [case_file inner_plus_3nm]] code output
+    list [lindex [layout_check [case_file inner_plus_2nm]] 0] $code [violations $output]
+} -result {0 1 {{IND box: its inner size is 40.003 um, and l2_d is 40 um, at (0.00, -0.50) um}}}
+
+test spiral-turns {two turns drawn where one is sized fail} -body {
+    lassign [layout_check [case_file turns_2_sized_1]] code output
+    list $code [violations $output]
+} -result {1 {{IND box: its spiral has 2 turns on its left side, and l1_nr is 1, at (0.00, -0.50) um}}}
+
+test spiral-turns-orders {a third piece on one side is named, on the left and on the right} -body {
+    set found {}
+    foreach name {turns_extra_left turns_extra_right} {
+        lassign [layout_check [case_file $name]] code output
+        lappend found $code [lsearch -inline [violations $output] {*turns*}]
+    }
+    set found
+} -result {1 {IND box: its spiral has 3 turns on its left side, and l2_nr is 2, at (0.00, -0.50) um} 1 {IND box: its spiral has 3 turns on its right side, and l2_nr is 2, at (0.00, -0.50) um}}
+
+test spiral-no-la-text {a spiral whose LA pin has no text fails} -body {
+    lassign [layout_check [case_file no_la_text]] code output
+    list $code [violations $output]
+} -result {1 {{IND box: no IND pin LA (27/2 under a text LA on 27/25) on its edge, at (0.00, -0.50) um}}}
+
+test spiral-no-lb-pin {a spiral whose LB text has no pin fails} -body {
+    lassign [layout_check [case_file no_lb_pin]] code output
+    list $code [violations $output]
+} -result {1 {{IND box: no IND pin LB (27/2 under a text LB on 27/25) on its edge, at (0.00, -0.50) um}}}
+
+test spiral-la-twice {a spiral with the text LA on both pins fails} -body {
+    lassign [layout_check [case_file la_twice]] code output
+    list $code [violations $output]
+} -result {1 {{IND box: 2 IND pins LA on its edge, not one, at (0.00, -0.50) um} {IND box: no IND pin LB (27/2 under a text LB on 27/25) on its edge, at (0.00, -0.50) um}}}
+
+test spiral-cell-unsized {an IND box in a cell that the sized file does not give fails} -body {
+    lassign [layout_check [case_file cell_unsized]] code output
+    list $code [regexp {IND box: \S+sized.tcl gives no number l7_w for cell spiral_l7} $output]
+} -result {1 1}
+
+test spiral-cell-unnamed {an IND box in a cell not named spiral_lN fails} -body {
+    lassign [layout_check [case_file cell_unnamed]] code output
+    list $code [violations $output]
+} -result {1 {{IND box: drawn in cell inductor_a, not in one cell spiral_lN, so no sized spiral matches it, at (0.00, -0.50) um}}}
+
+test spiral-turned {a top cell with both spirals turned and mirrored passes} -body {
+    lassign [layout_check [case_file lna_turned]] code output
+    list $code [regexp {cell lna, 0 npn13G2, 2 IND boxes, clean} $output]
+} -result {0 1}
+
+test spiral-turned-open {in that top cell the open spiral_l2 is named} -body {
+    lassign [layout_check [case_file lna_turned_open]] code output
+    list $code [violations $output]
+} -result {1 {{IND box spiral_l2: LA and LB are not joined on TopMetal2, TopVia2 and TopMetal1 inside it, at (200.50, 0.00) um}}}
 
 # inputs
 
@@ -174,6 +280,29 @@ test nothing-to-check {a layout without an npn13G2 or an IND box fails} -body {
     list $code [violations $output]
 } -result {1 {{no npn13G2 (TRANS 26/0) and no IND box (27/0), so nothing was checked}}}
 
+test sized-missing {a missing sized file fails} -body {
+    lassign [layout_check --sized [file join $scratch no_such.tcl] [case_file spiral_shielded]] code output
+    list $code [regexp {no_such.tcl: no such file} $output]
+} -result {2 1}
+
+test sized-garbled-line {a sized file with a line other than set NAME VALUE fails} -body {
+    set path [file join $scratch garbled_line.tcl]
+    set channel [open $path w]
+    puts $channel "set l1_w 4\nset l1_s\nset l1_d 40\nset l1_nr 1"
+    close $channel
+    lassign [layout_check --sized $path [case_file spiral_shielded]] code output
+    list $code [regexp {garbled_line.tcl: line 2 is not 'set NAME VALUE'} $output]
+} -result {2 1}
+
+test sized-garbled-value {a sized width that is no number fails} -body {
+    set path [file join $scratch garbled_value.tcl]
+    set channel [open $path w]
+    puts $channel "set l1_w four\nset l1_s 2.1\nset l1_d 40\nset l1_nr 1"
+    close $channel
+    lassign [layout_check --sized $path [case_file spiral_shielded]] code output
+    list $code [regexp {IND box: \S+garbled_value.tcl gives no number l1_w for cell spiral_l1} $output]
+} -result {1 1}
+
 test no-arguments {the check fails when given no file} -body {
     lindex [layout_check] 0
 } -result 2
@@ -186,20 +315,20 @@ test bad-second-file {a clean file followed by a failing one fails} -body {
 
 test fault-headers {each fault patch says first that it is a deliberate test bug} -body {
     set headers {}
-    foreach name {no_q1_ring no_spiral_shield} {
+    foreach name {no_q1_ring no_spiral_shield open_spiral} {
         set channel [open tests/faults/$name.patch r]
         lappend headers [regexp {deliberate test bug} [gets $channel]]
         close $channel
     }
     set headers
-} -result {1 1}
+} -result {1 1 1}
 
 test fault-patches-apply {each fault patch applies to the work tree as it is} -body {
     set applied {}
-    foreach name {no_q1_ring no_spiral_shield} {
+    foreach name {no_q1_ring no_spiral_shield open_spiral} {
         lappend applied [catch {exec patch -p1 --dry-run --silent < tests/faults/$name.patch}]
     }
     set applied
-} -result {0 0}
+} -result {0 0 0}
 
 cleanupTests

@@ -19,15 +19,27 @@ IND_PIN = (27, 2)
 IND_TEXT = (27, 25)
 PWELL_BLOCK = (46, 21)
 TEXT = (63, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
 
 
 class Case:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
+    def __init__(self, name, cell=None, layout=None):
+        if layout is None:
+            layout = db.Layout()
+            layout.dbu = 0.001
+        self.layout = layout
         self.name = name
-        self.cell = self.layout.create_cell(name)
+        self.cell = layout.create_cell(cell or name)
+
+    # another cell of the same file
+    def child(self, cell):
+        return Case(self.name, cell, self.layout)
+
+    def instance(self, child, x, y, rotation=0, mirror=False):
+        trans = db.DCplxTrans(1, rotation, mirror, x, y)
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), trans))
 
     def shapes(self, layer):
         return self.cell.shapes(self.layout.layer(*layer))
@@ -53,43 +65,94 @@ def box_region(x1, y1, x2, y2):
     return db.Region(db.Box(um(x1), um(y1), um(x2), um(y2)))
 
 
-def octagon(apothem):
+# Octagon around the origin, each flat at the apothem plus its side's entry in shift. The corners
+# are cut as for the plain apothem.
+def octagon(apothem, shift=None):
+    shift = shift or {}
+    left, bottom = apothem + shift.get("left", 0), apothem + shift.get("bottom", 0)
+    right, top = apothem + shift.get("right", 0), apothem + shift.get("top", 0)
     corner = apothem * math.tan(math.pi / 8)
-    points = [(apothem, -corner), (apothem, corner), (corner, apothem), (-corner, apothem),
-              (-apothem, corner), (-apothem, -corner), (-corner, -apothem), (corner, -apothem)]
+    points = [(right, -corner), (right, corner), (corner, top), (-corner, top),
+              (-left, corner), (-left, -corner), (-corner, -bottom), (corner, -bottom)]
     return db.Region(db.Polygon([db.Point(um(x), um(y)) for x, y in points]))
 
 
-# One-turn octagon on TopMetal2, inner size 40 um, trace 4 um, both leads 6 um down through
-# the bottom side at a space of 2.1 um. Returns the IND box.
-def spiral(case):
-    width, space, inner, feed = 4.0, 2.1, 40.0, 6.0
-    outer = inner / 2 + width
-    turn = octagon(outer) - octagon(inner / 2) - box_region(-space / 2, -outer - 1, space / 2, -inner / 2 + 1)
-    leads = box_region(-space / 2 - width, -outer - feed, -space / 2, -outer + 1) \
-        + box_region(space / 2, -outer - feed, space / 2 + width, -outer + 1)
-    case.region(TOPMETAL2, (turn + leads).merged())
+WIDTH, SPACE, INNER, FEED = 4.0, 2.1, 40.0, 6.0
 
-    box = (-outer - 5, -outer - feed, outer + 5, outer + 5)
+
+def outer_apothem(turns):
+    return INNER / 2 + turns * WIDTH + (turns - 1) * SPACE
+
+
+# Octagon spiral on TopMetal2, trace 4 um, space 2.1 um, inner size 40 um, with LA and LB leaving
+# 6 um down through the bottom side at a space of 2.1 um. Two turns cross on TopMetal1 under LB,
+# with a TopVia2 at its inner end (under the inner turn) and at its landing (under the outer
+# turn). shift moves the left, right or top flats of both turns outwards, and lb_shift moves LB to
+# the right. pins names the leads that get an IND pin, and texts gives the IND text on each lead.
+# Returns the IND box.
+def spiral(case, turns=1, shift=None, vias=("inner", "landing"), pins=("LA", "LB"), texts=None, lb_shift=0.0):
+    texts = {"LA": "LA", "LB": "LB"} if texts is None else texts
+    half = SPACE / 2
+    outer = outer_apothem(turns)
+    metal = octagon(outer, shift) - octagon(outer - WIDTH, shift)
+    if turns == 1:
+        metal -= box_region(-half, -outer - 1, half, -outer + WIDTH + 1)
+        lb_top = -outer + 1
+    else:
+        inner_outer = INNER / 2 + WIDTH
+        metal -= box_region(-half, -outer - 1, half + WIDTH + SPACE, -outer + WIDTH + 1)
+        metal += octagon(inner_outer, shift) - octagon(INNER / 2, shift) \
+            - box_region(-half, -inner_outer - 1, half, -INNER / 2 + 1)
+        lb_top = -inner_outer + 1
+
+        landing = half + WIDTH + SPACE
+        crossing = box_region(-half - WIDTH, -outer, -half, -INNER / 2) \
+            + box_region(-half - WIDTH, -outer, landing + WIDTH, -outer + WIDTH)
+        case.region(TOPMETAL1, crossing.merged())
+        if "inner" in vias:
+            case.box(TOPVIA2, -half - WIDTH + 0.5, -inner_outer + 0.5, -half - 0.5, -INNER / 2 - 0.5)
+        if "landing" in vias:
+            case.box(TOPVIA2, landing + 0.5, -outer + 0.5, landing + WIDTH - 0.5, -outer + WIDTH - 0.5)
+
+    bottom = -outer - FEED
+    leads = {"LA": (-half - WIDTH, -half), "LB": (half + lb_shift, half + WIDTH + lb_shift)}
+    metal += box_region(leads["LA"][0], bottom, leads["LA"][1], -outer + 1)
+    metal += box_region(leads["LB"][0], bottom, leads["LB"][1], lb_top)
+    case.region(TOPMETAL2, metal.merged())
+
+    box = (-outer - 5, bottom, outer + 5, outer + 5)
     case.box(IND, *box)
     case.box(PWELL_BLOCK, *box)
-    bottom = box[1]
-    for name, x1, x2 in (("LA", -space / 2 - width, -space / 2), ("LB", space / 2, space / 2 + width)):
-        case.box(IND_PIN, x1, bottom, x2, bottom + 1)
-        case.text(IND_TEXT, name, (x1 + x2) / 2, bottom + 0.5)
+    for name, (x1, x2) in leads.items():
+        if name in pins:
+            case.box(IND_PIN, x1, bottom, x2, bottom + 1)
+        if name in texts:
+            case.text(IND_TEXT, texts[name], (x1 + x2) / 2, bottom + 0.5)
     case.text(TEXT, "inductor2", 0, 0)
     return box
 
 
+# TopMetal2 of the given thickness on the outside of the outer turn's left, right or top flat,
+# 4 um long at its middle
+def bump(case, side, turns, thickness):
+    outer = outer_apothem(turns)
+    if side == "left":
+        case.box(TOPMETAL2, -outer - thickness, -2, -outer, 2)
+    elif side == "right":
+        case.box(TOPMETAL2, outer, -2, outer + thickness, 2)
+    else:
+        case.box(TOPMETAL2, -2, outer, 2, outer + thickness)
+
+
 # Vertical Metal1 strips of 3 um at a 4.5 um pitch across the box, joined by a spine along the
 # bottom edge only. With closed set, a top bar closes every slot into a loop.
-def comb(case, box, closed=False):
+def comb(case, box, closed=False, strip=3.0, slot=1.5):
     x1, y1, x2, y2 = box
     strips = db.Region()
     x = x1
-    while x + 3 <= x2:
-        strips += box_region(x, y1, x + 3, y2)
-        x += 4.5
+    while x + strip <= x2:
+        strips += box_region(x, y1, x + strip, y2)
+        x += strip + slot
     strips += box_region(x1, y1, x2, y1 + 3)
     if closed:
         strips += box_region(x1, y2 - 3, x2, y2)
@@ -97,27 +160,32 @@ def comb(case, box, closed=False):
     return (x1, y1, x1 + 3, y1 + 3)
 
 
-def spiral_cases(folder):
-    case = Case("spiral_shielded")
-    spine = comb(case, spiral(case))
+def shielded(case, box):
+    spine = comb(case, box)
     case.text(METAL1_TEXT, "GND", spine[0] + 1.5, spine[1] + 1.5)
+
+
+# The flat cases are single cells named as the sized spiral that they draw.
+def spiral_cases(folder):
+    case = Case("spiral_shielded", "spiral_l1")
+    shielded(case, spiral(case))
     case.write(folder)
 
-    case = Case("spiral_bare")
+    case = Case("spiral_bare", "spiral_l1")
     spiral(case)
     case.write(folder)
 
-    case = Case("spiral_loop")
+    case = Case("spiral_loop", "spiral_l1")
     spine = comb(case, spiral(case), closed=True)
     case.text(METAL1_TEXT, "GND", spine[0] + 1.5, spine[1] + 1.5)
     case.write(folder)
 
-    case = Case("spiral_floating")
+    case = Case("spiral_floating", "spiral_l1")
     comb(case, spiral(case))
     case.write(folder)
 
     # tied through Via1 to a GND text on a Metal2 pad left of the box
-    case = Case("spiral_via_ground")
+    case = Case("spiral_via_ground", "spiral_l1")
     spine = comb(case, spiral(case))
     x1, y1, x2, y2 = spine
     case.box(METAL1, x1 - 4, y1, x1, y2)
@@ -126,48 +194,132 @@ def spiral_cases(folder):
     case.text(METAL2_TEXT, "GND", x1 - 2, y1 + 1.5)
     case.write(folder)
 
-    case = Case("spiral_plate")
+    case = Case("spiral_plate", "spiral_l1")
     box = spiral(case)
     case.box(METAL1, *box)
     case.text(METAL1_TEXT, "GND", box[0] + 1, box[1] + 1)
     case.write(folder)
 
 
-# A straight TopMetal2 trace, 100 um by 10 um, in a 110 um by 30 um IND box at x0, over vertical
-# Metal1 strips of the given widths and 1 um slots from the trace's left end, joined by a spine
-# below the trace.
-def trace_case(case, x0, widths):
-    case.box(IND, x0, 0, x0 + 110, 30)
-    case.box(TOPMETAL2, x0 + 5, 10, x0 + 105, 20)
-    if not widths:
-        return
+# Area of the one-turn spiral over Metal1 strips of 4 um at 1 um slots from the box's left edge,
+# the last one as wide as given, joined by a spine along the bottom edge
+def partial_shield(box, count, last):
+    x1, y1, x2, y2 = box
     strips = db.Region()
-    x = x0 + 5
-    for width in widths:
-        strips += box_region(x, 2, x + width, 22)
-        x += width + 1
-    strips += box_region(x0 + 5, 2, x - 1, 6)
-    case.region(METAL1, strips.merged())
-    case.text(METAL1_TEXT, "GND", x0 + 6, 4)
+    x = x1
+    for index in range(count):
+        strips += box_region(x, y1, x + 4, y2)
+        x += 5
+    strips += box_region(x, y1, x + last, y2)
+    strips += box_region(x1, y1, x + last, y1 + 3)
+    return strips.merged()
+
+
+# The least shield, in whole nm of its last strip, under at least the given share of the spiral
+def shield_for(case, box, share):
+    metal = db.Region(case.cell.begin_shapes_rec(case.layout.layer(*TOPMETAL2))).merged()
+
+    def cover(count, last):
+        return (metal & partial_shield(box, count, last)).area() / metal.area()
+
+    count = 0
+    while cover(count, 4.0) < share:
+        count += 1
+    low, high = 0, 4000
+    while high - low > 1:
+        middle = (low + high) // 2
+        if cover(count, middle / 1000) < share:
+            low = middle
+        else:
+            high = middle
+    return partial_shield(box, count, high / 1000)
 
 
 def limit_cases(folder):
-    # twelve strips of 4 um cover 48 um of the 100 um trace, and the last strip 1 or 3 um more
-    for name, last in (("cover_49", 1.0), ("cover_51", 3.0)):
-        case = Case(name)
-        trace_case(case, 0, [4.0] * 12 + [last])
+    # the least shields under 49 % and 51 % of the one-turn spiral
+    for name, share in (("cover_49", 0.49), ("cover_51", 0.51)):
+        case = Case(name, "spiral_l1")
+        box = spiral(case)
+        case.region(METAL1, shield_for(case, box, share))
+        case.text(METAL1_TEXT, "GND", box[0] + 1.5, box[1] + 1.5)
         case.write(folder)
 
     for name, width in (("strip_10", 10.0), ("strip_10_02", 10.02)):
-        case = Case(name)
-        trace_case(case, 0, [width] * 6)
+        case = Case(name, "spiral_l1")
+        box = spiral(case)
+        comb(case, box, strip=width, slot=1.0)
+        case.text(METAL1_TEXT, "GND", box[0] + 1.5, box[1] + 1.5)
         case.write(folder)
 
-    # a shielded and a bare trace side by side, in both orders
-    for name, order in (("pair_bare_right", ([4.0] * 15, [])), ("pair_bare_left", ([], [4.0] * 15))):
-        case = Case(name)
-        trace_case(case, 0, order[0])
-        trace_case(case, 200, order[1])
+    # two instances of one spiral cell, a shield drawn under the one on the left or on the right
+    for name, shielded_x in (("pair_bare_right", 0), ("pair_bare_left", 200)):
+        case = Case(name, "lna")
+        part = case.child("spiral_l1")
+        box = spiral(part)
+        for x in (0, 200):
+            case.instance(part, x, 0)
+        x1, y1, x2, y2 = box
+        shielded(case, (x1 + shielded_x, y1, x2 + shielded_x, y2))
+        case.write(folder)
+
+
+# Cases of the spiral rules, each a shielded spiral_l1 (one turn) or spiral_l2 (two turns) as
+# tests/cases/layout_check/sized.tcl sizes them
+def drawn(name, turns=1, cell=None, **options):
+    case = Case(name, cell or f"spiral_l{turns}")
+    shielded(case, spiral(case, turns=turns, **options))
+    return case
+
+
+def geometry_cases(folder):
+    drawn("turns_2", turns=2).write(folder)
+    drawn("open_inner_via", turns=2, vias=("landing",)).write(folder)
+    drawn("open_landing_via", turns=2, vias=("inner",)).write(folder)
+
+    # trace width on one flat, and the worse of two in both orders
+    for name, thickness in (("width_plus_2nm", 0.002), ("width_plus_3nm", 0.003)):
+        case = drawn(name)
+        bump(case, "left", 1, thickness)
+        case.write(folder)
+    for name, left, top in (("width_worse_top", 0.003, 0.005), ("width_worse_left", 0.005, 0.003)):
+        case = drawn(name)
+        bump(case, "left", 1, left)
+        bump(case, "top", 1, top)
+        case.write(folder)
+
+    # inner size, with both turns' left flats moved out
+    for name, shift in (("inner_plus_2nm", 0.002), ("inner_plus_3nm", 0.003)):
+        drawn(name, turns=2, shift={"left": shift}).write(folder)
+
+    # space between the leads
+    for name, shift in (("space_plus_2nm", 0.002), ("space_plus_3nm", 0.003)):
+        drawn(name, lb_shift=shift).write(folder)
+
+    # two turns where one is sized, and a third piece in the hole on the left or on the right
+    drawn("turns_2_sized_1", turns=2, cell="spiral_l1").write(folder)
+    for name, x in (("turns_extra_left", -17.0), ("turns_extra_right", 15.0)):
+        case = drawn(name, turns=2)
+        case.box(TOPMETAL2, x, -3, x + 2, 3)
+        case.write(folder)
+
+    # pins
+    drawn("no_la_text", texts={"LB": "LB"}).write(folder)
+    drawn("no_lb_pin", pins=("LA",)).write(folder)
+    drawn("la_twice", texts={"LA": "LA", "LB": "LA"}).write(folder)
+
+    # cells that match no sized spiral
+    drawn("cell_unsized", cell="spiral_l7").write(folder)
+    drawn("cell_unnamed", cell="inductor_a").write(folder)
+
+    # a top cell with both spirals turned and mirrored, and one of them open
+    for name, vias in (("lna_turned", ("inner", "landing")), ("lna_turned_open", ("landing",))):
+        case = Case(name, "lna")
+        one = case.child("spiral_l1")
+        shielded(one, spiral(one))
+        two = case.child("spiral_l2")
+        shielded(two, spiral(two, turns=2, vias=vias))
+        case.instance(one, 0, 0, rotation=90)
+        case.instance(two, 200, 0, rotation=270, mirror=True)
         case.write(folder)
 
 
@@ -236,5 +388,6 @@ folder = sys.argv[1]
 os.makedirs(folder, exist_ok=True)
 spiral_cases(folder)
 limit_cases(folder)
+geometry_cases(folder)
 hbt_cases(folder)
 empty_case(folder)
