@@ -47,7 +47,7 @@ The areas are the figures of ``signoff run signoff/lna.toml``.
 Spirals
 -------
 
-``layout/spiral.tcl`` draws every spiral, and each ``spiral_lN.tcl`` calls it with that spiral's w, s, d and nr and the feed length. The octagon has the inner size d flat to flat, both leads leave through the bottom at a pitch of w + s and run 6 um inside the IND box to the IND pins. A second turn is reached by LB running up on TopMetal2 through a gap in the outer turn, while the outer turn crosses under it on TopMetal1 with a square TopVia2 array at each end. Magic writes the IND box from its ``inductor`` layer and the PWell block from ``pblock``, but it cannot write the IND pins (27/2), their LA and LB texts (27/25) or the text ``inductor2`` (63/0), so a KLayout step in ``layout/spiral.mk`` adds them to the GDS.
+``layout/spiral.tcl`` draws every spiral, and each ``spiral_lN.tcl`` calls it with that spiral's w, s, d and nr and the feed length. The octagon has the inner size d flat to flat, both leads leave through the bottom at a pitch of w + s and run 6 um inside the IND box to the IND pins. A second turn is reached by LB running up on TopMetal2 through a gap in the outer turn, while the outer turn crosses under it on TopMetal1 with a square TopVia2 array at each end. Magic writes the IND box from its ``inductor`` layer and the PWell block from ``pblock``, but it cannot write the IND pins (27/2), their LA and LB texts (27/25) or the text ``inductor2`` (63/0), so ``layout/spiral_marks.py`` adds them to the GDS.
 
 The shield is Metal1 strips 2 um wide with 0.5 um slots across each side of the spiral, hung from edge bars that stay open at one corner, so no loop closes. A p-tap strip 1 um outside the IND box ties the shield and the inductor's substrate terminal to GND. The drawing has one or two turns only, so ``designs/lna.tcl`` limits the sizing to two.
 
@@ -83,7 +83,32 @@ The kit's LVS reads the spirals' w, s, d and nr_r back exactly as ``sized/lna.tc
 
 Magic shorts a spiral's LA to LB, so signoff takes the spirals from our own extraction. The converter writes KLayout-PEX's result in the schematic's port order with the spiral as an ``inductor2`` call, and it fails unless KLayout-PEX's own LVS log says that the netlists match. ``make pex`` empties each output folder first, so a run never reads an earlier log (design review, finding 4). signoff accepts the extraction of spiral_l3 but not those of spiral_l1, l2 and l4, because it wants an extraction to hold at least half of the wiring capacitance that Magic finds, and KLayout-PEX sees no capacitance inside an IND box (1.41 fF against Magic's 16.02 fF for spiral_l1). The spiral's own capacitance is in the ``inductor2`` model instead, so these three stay open as ``tool:`` rows of ``signoff/pending``. The pad cell holds no device, which signoff's LVS refuses and the kit's LVS cannot see, so ``make pads-nets`` stands in for both. It requires each port to label exactly one net, no net to carry two labels and every piece of metal to reach a label.
 
-Our own layout check holds two rules that the kit's decks do not check. Every npn13G2 must sit in a closed p-tap ring of Activ with pSD, with a closed Metal1 loop on it, contacts within 1 um all round and a tie to GND. Every IND box must have Metal1 tied to GND under at least half of its spiral, with no closed loop and no piece wider than 10 um both ways. Metal counts as tied to GND when a GND text on a metal text layer touches it, traced through the vias from Metal1 to TopMetal2. The shields lie under 64 to 77 % of the spirals' area. The faults ``no_q1_ring`` and ``no_spiral_shield`` of ``signoff/lna.toml`` remove the ring around Q1 and the shield under L1, and the check catches both in ``signoff run``.
+Our own layout check holds three rules that the kit's decks do not check. Every npn13G2 must sit in a closed p-tap ring of Activ with pSD, with a closed Metal1 loop on it, contacts within 1 um all round and a tie to GND. Every IND box must have Metal1 tied to GND under at least half of its spiral, with no closed loop and no piece wider than 10 um both ways. Metal counts as tied to GND when a GND text on a metal text layer touches it, traced through the vias from Metal1 to TopMetal2. The shields lie under 64 to 77 % of the spirals' area.
+
+The third rule asks that every spiral be whole and drawn as sized, because the kit's LVS builds the inductor from the IND box and its pins and never traces the metal inside. The IND pins (27/2) on the box's edge under the texts LA and LB (27/25) must lie on one net of TopMetal2, TopVia2 and TopMetal1 inside the box. The spiral's values come from the cell that holds the box: a box in ``spiral_l1`` is compared with ``l1_w``, ``l1_s``, ``l1_d`` and ``l1_nr`` of ``sized/lna.tcl``, and a box in any other cell fails. A top cell that places the spirals is therefore checked box by box, in any orientation. The check turns each box so that its pins lie on the bottom edge and cuts the TopMetal2 across the octagon's centre and across the feed below it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - value
+     - measured as
+     - sized as
+   * - turns
+     - traces crossed on each of the left, top and right sides, from the centre out
+     - ``lN_nr``
+   * - w
+     - every trace crossed on those sides and both leads in the feed
+     - ``lN_w``
+   * - s
+     - every space between those traces and between the two leads
+     - ``lN_s``
+   * - d
+     - the clear span between the innermost traces on the left and on the right
+     - ``lN_d``
+
+The bottom side holds the leads and the underpass, so the feed stands in for it. Each value must equal the sized one within 2.5 nm, half of the kit's 5 nm grid. ``layout/spiral.tcl`` draws every length on that grid and refuses a sized value off it, so a drawn spiral that follows ``sized/lna.tcl`` matches it exactly. The check names the value furthest from the sized one of each kind, and the side where it lies.
+
+The faults ``no_q1_ring``, ``no_spiral_shield`` and ``open_spiral`` of ``signoff/lna.toml`` remove the ring around Q1, the shield under L1 and the TopVia2 array at the inner end of L1's underpass, and the check catches all three in ``signoff run``.
 
 Fixed capacitance of the ports
 ------------------------------
