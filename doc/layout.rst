@@ -106,7 +106,7 @@ The third rule asks that every spiral be whole and drawn as sized, because the k
      - the clear span between the innermost traces on the left and on the right
      - ``lN_d``
 
-The bottom side holds the leads and the underpass, so the feed stands in for it. Each value must equal the sized one within 2.5 nm, half of the kit's 5 nm grid. ``layout/spiral.tcl`` draws every length on that grid and refuses a sized value off it, so a drawn spiral that follows ``sized/lna.tcl`` matches it exactly. The check names the value furthest from the sized one of each kind, and the side where it lies.
+The bottom side holds the leads and the underpass, so the feed stands in for it, and the diagonal legs are not measured. Each value must equal the sized one within 2.5 nm, half of the kit's 5 nm grid. ``layout/spiral.tcl`` draws every length on that grid and refuses a sized value off it, so a drawn spiral that follows ``sized/lna.tcl`` matches it exactly. The check names the value furthest from the sized one of each kind, and the side where it lies.
 
 The faults ``no_q1_ring``, ``no_spiral_shield`` and ``open_spiral`` of ``signoff/lna.toml`` remove the ring around Q1, the shield under L1 and the TopVia2 array at the inner end of L1's underpass, and the check catches all three in ``signoff run``.
 
