@@ -426,7 +426,7 @@ The Smith chart below shows Zin of the degenerated stage, its conjugate, Zopt an
 The netlist
 -----------
 
-``bin/yucla netlist sized/lna.tcl`` writes the schematic of the LNA core, ``netlist/lna_core.spice``, with the ports RFIN, RFOUT, VCC, IB1, EN and GND. IB1 is the current that the bias cell feeds into QR, whose node is VB1. Q1 and Q2 come in through the hbt_pair cell, the spirals are calls of ``inductor2`` from ``models/inductor2.lib`` with w, s, d, nr and feed, the capacitors are cap_cmim with the top plate first and the bottom plate of CIN and COUT on the pad side, and RD, RSH and the VB2 divider are rppd. The divider is gated at its bottom by an sg13_hv_nmos whose gate is EN, because VB2 lies at about 2.1 V, above VDD12 (design review, finding 5). The decoupling arrays are repeated instances, never ``m``. The same command writes ``netlist/lna_core.klvs.spice``, the view that the kit's KLayout LVS reads. That deck takes devices only from element lines (``L``, ``C``, ``R``, ``M``, ``Q``) and treats an ``X`` call of a kit device as an unknown subcircuit, which it drops. So the view writes each spiral as ``L1 TANK IB1 GND inductor w=... s=... d=... nr_r=2``, each MIM as a ``C`` line with the top plate first, and carries its own hbt_pair, since the deck pairs a ``.subckt`` with the layout cell of the same name. We found these forms by running ``run_lvs.py`` on PCell test cells, where it also reported a mismatch with exit status 0, so its log is what must be read. The command also writes Yucla's prediction of the core at each corner, ``sized/lna_core_CORNER.prediction``. ``make`` runs it whenever ``sized/lna.tcl`` changes, and the test ``netlist-fresh`` holds the committed files equal to fresh ones.
+``bin/yucla netlist sized/lna.tcl`` writes the schematic of the LNA core, ``netlist/lna_core.spice``, with the ports RFIN, RFOUT, VCC, IB1, EN and GND. IB1 is the current that the bias cell feeds into QR, whose node is VB1. Q1 and Q2 come in through the hbt_pair cell, the spirals are calls of ``inductor2`` from ``models/inductor2.lib`` with w, s, d, nr and feed, the capacitors are cap_cmim with the top plate first and the bottom plate of CIN and COUT on the pad side, and RD, RSH and the VB2 divider are rppd. The divider is gated at its bottom by an sg13_hv_nmos whose gate is EN, because VB2 lies at about 2.1 V, above VDD12 (design review, finding 5). The decoupling arrays are repeated instances, never ``m``. The same command writes ``netlist/lna_core.klvs.spice``, the view that the kit's KLayout LVS reads. That deck takes devices only from element lines (``L``, ``C``, ``R``, ``M``, ``Q``) and treats an ``X`` call of a kit device as an unknown subcircuit, which it drops. So the view writes each spiral as ``L1 TANK IB1 GND inductor w=... s=... d=... nr_r=2``, each MIM as a ``C`` line with the top plate first, and carries its own hbt_pair, since the deck pairs a ``.subckt`` with the layout cell of the same name. Beside the core the command writes both views of every leaf cell, ``netlist/CELL.spice`` and ``netlist/CELL.klvs.spice``. hbt_pair is one of them, with Q1 and Q2 at the sized q1_nx and q2_nx and the VB2 MIM at vb2_cap_w by vb2_cap_l, and the core's LVS view holds the same lines, so the schematic follows the emitter count that the layout draws. We found these forms by running ``run_lvs.py`` on PCell test cells, where it also reported a mismatch with exit status 0, so its log is what must be read. The command also writes Yucla's prediction of the core at each corner, ``sized/lna_core_CORNER.prediction``. ``make`` runs it whenever ``sized/lna.tcl`` or a file of ``yucla/`` changes, and the test ``netlist-fresh`` holds the committed files equal to fresh ones. The options ``-out``, ``-klvs`` and ``-predictions`` send the files elsewhere, with the leaf cells beside ``-out``.
 
 The prediction is made for the netlist as the agreement benches run it. Q1 and Q2 are simulated at the sized IB1 in the bias chain, the predicted pad, feed and DC-block plate capacitance sits on RFIN and RFOUT, and there is no wiring inductance, since the schematic holds none.
 

@@ -188,7 +188,7 @@ test netlist-fresh {the committed netlists and predictions equal fresh ones from
         }
     }
     list [llength $written] $differing
-} -result {27 {}}
+} -result {29 {}}
 
 test netlist-no-m {no subcircuit of ours carries m=} -body {
     regexp -nocase {\sm=} [read_file netlist/lna_core.spice]
