@@ -6,12 +6,40 @@ export KLAYOUT_PATH := $(KIT)/libs.tech/klayout
 
 NPN_COUNTS = $(shell echo 'source sized/lna.tcl; puts "$$q1_nx $$q2_nx"' | tclsh)
 
-.PHONY: all test unit signoff characterise size agree klvs clean
+# Magic's GDS of a leaf cell from layout/CELL.tcl, as $(call magic_gds,CELL) in the cell's recipe
+define magic_gds
+@mkdir -p $(@D) build/logs
+@rm -f $@
+magic -dnull -noconsole -rcfile $(MAGICRC) layout/$(1).tcl < /dev/null > build/logs/$(1).magic.log 2>&1 \
+    || { tail -n 20 build/logs/$(1).magic.log; exit 1; }
+@test -s $@ || { tail -n 20 build/logs/$(1).magic.log; echo "magic wrote no $@"; exit 1; }
+endef
+
+# The kit's KLayout LVS of each cell named, as $(call kit_lvs,CELLS). run_lvs.py exits 0 on a
+# mismatch, so only the line in its log counts.
+define kit_lvs
+@test -n "$(PYTHON_EXE)" || { echo "$@: PYTHON_EXE is not set"; exit 1; }
+@status=0; \
+for cell in $(1); do \
+    dir=build/klvs/$$cell; rm -rf $$dir; mkdir -p $$dir; \
+    $(PYTHON_EXE) $(KIT)/libs.tech/klayout/tech/lvs/run_lvs.py --layout=build/gds/$$cell.gds \
+        --netlist=netlist/$$cell.klvs.spice --topcell=$$cell --run_dir=$$dir --run_mode=deep \
+        > $$dir/run_lvs.log 2>&1; \
+    if grep -q "Congratulations! Netlists match" $$dir/run_lvs.log; then \
+        echo "$@: $$cell matches"; \
+    else \
+        echo "$@: $$cell does not match, see $$dir/run_lvs.log"; status=1; \
+    fi; \
+done; \
+exit $$status
+endef
+
+.PHONY: all test unit signoff characterise size agree klvs klvs-pair clean
 .DELETE_ON_ERROR:
 
 LEAVES = spiral_l1 spiral_l2 spiral_l3 spiral_l4 mim_c1 mim_cin mim_cout mim_decouple output_load pads vb2_bias
 CORE = netlist/lna_core.spice netlist/lna_core.klvs.spice \
-    $(foreach cell,$(LEAVES),netlist/$(cell).spice netlist/$(cell).klvs.spice) \
+    $(foreach cell,hbt_pair $(LEAVES),netlist/$(cell).spice netlist/$(cell).klvs.spice) \
     sized/lna_core_tt.prediction sized/lna_core_slow_hot.prediction sized/lna_core_fast_cold.prediction
 
 # The leaf cells' own rules, each adding its GDS to LEAF_GDS. The fragments come before the
@@ -28,14 +56,10 @@ build/pcells/npn13G2.gds: layout/pcells.py sized/lna.tcl
 	klayout -zz -rd nx="$(NPN_COUNTS)" -rd out=$@ -r layout/pcells.py
 
 build/gds/hbt_pair.gds: layout/hbt_pair.tcl layout/drawing.tcl sized/lna.tcl build/pcells/npn13G2.gds
-	@mkdir -p $(@D) build/logs
-	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/hbt_pair.tcl < /dev/null > build/logs/hbt_pair.magic.log 2>&1 \
-	    || { tail -n 20 build/logs/hbt_pair.magic.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+	$(call magic_gds,hbt_pair)
 
-# the LNA core's two views and Yucla's prediction of it, from the committed sized design
-$(CORE) &: sized/lna.tcl designs/lna.tcl
+# the LNA core's two views, its cells' and Yucla's prediction of it, from the committed sized design
+$(CORE) &: sized/lna.tcl designs/lna.tcl $(wildcard yucla/*.tcl)
 	bin/yucla netlist sized/lna.tcl
 
 agree: build/venv/.done $(CORE)
@@ -45,7 +69,10 @@ agree: build/venv/.done $(CORE)
 	    build/agree/tt.points build/agree/slow_hot.points build/agree/fast_cold.points
 
 # the kit's KLayout LVS on every leaf cell that has devices, judged on its log
-klvs: klvs-spirals klvs-passives klvs-mirror
+klvs: klvs-pair klvs-spirals klvs-passives klvs-mirror
+
+klvs-pair: build/gds/hbt_pair.gds netlist/hbt_pair.klvs.spice
+	$(call kit_lvs,hbt_pair)
 
 # sign-off first, so that the unit tests' count closes the output
 test: all

@@ -68,7 +68,7 @@ Checks
      - all but the pads and the extraction of three spirals (below)
    * - kit KLayout LVS with strict top-level ports
      - ``make klvs`` (its log must say the netlists match, because ``run_lvs.py`` exits 0 on a mismatch)
-     - the spirals and the six passive cells
+     - hbt_pair, the spirals, the six passive cells and the bias cell's mirror
    * - our own extraction
      - ``make pex`` (KLayout-PEX 0.6.12, 2.5D, devices black-boxed, then ``layout/pex_convert.py``)
      - the four spirals
