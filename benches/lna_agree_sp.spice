@@ -4,8 +4,8 @@
 .lib cornerRES.lib {res}
 .lib cornerMOShv.lib {mos}
 .include {root}/models/inductor2.lib
-.include {root}/netlist/hbt_pair.spice
-.include {root}/netlist/lna_core.spice
+.include {netlist}/hbt_pair.spice
+.include {netlist}/lna_core.spice
 .temp {temp}
 
 * supplies, the bias cell's current into QR, and the enable

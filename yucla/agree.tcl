@@ -74,13 +74,13 @@ proc yucla::agree::read_text {path} {
 }
 
 # Values of the benches at one corner of the limits file
-proc yucla::agree::bench_values {corner limits prediction root s2p} {
+proc yucla::agree::bench_values {corner limits prediction root netlist s2p} {
     set process [dict get $limits process]
     dict create hbt [yucla::kit::hbt_section [dict get $limits hbt]] cap cap_[dict get $limits cap] \
         res res_[dict get $limits res] mos mos_$process temp [dict get $limits temp] \
         kelvin [expr {[dict get $limits temp] + 273.15}] vdd [dict get $limits vdd] \
         vdd12 [dict get $limits params vdd12] ib1 [dict get $prediction ib1_ua]u \
-        rfin_f [dict get $prediction rfin_ff]f rfout_f [dict get $prediction rfout_ff]f root $root s2p $s2p
+        rfin_f [dict get $prediction rfin_ff]f rfout_f [dict get $prediction rfout_ff]f root $root netlist $netlist s2p $s2p
 }
 
 proc yucla::agree::gamma {s} {
@@ -233,12 +233,13 @@ proc yucla::agree::points_text {corner points} {
 # Runs the agreement benches at each corner and holds them to Yucla's prediction. Returns the
 # judged corners, in order.
 proc yucla::agree::run {args} {
-    set option [dict create limits signoff/lna.limits.toml predictions sized kit ihp-sg13g2 jobs 2 \
+    set option [dict create limits signoff/lna.limits.toml predictions sized netlist netlist kit ihp-sg13g2 jobs 2 \
         folder build/agree python build/venv/bin/python reader yucla/touchstone.py corners {}]
     foreach {key value} $args {
         dict set option $key $value
     }
     set root [file normalize .]
+    set netlist [file normalize [dict get $option netlist]]
     set folder [file normalize [dict get $option folder]]
     set corners [yucla::kit::corners [dict get $option limits]]
     set names [dict get $option corners]
@@ -259,7 +260,7 @@ proc yucla::agree::run {args} {
             error "yucla: the prediction for $corner is of corner [dict get $prediction corner]"
         }
         dict set predictions $corner $prediction
-        set values [bench_values $corner [dict get $corners $corner] $prediction $root [file join $folder $corner.s2p]]
+        set values [bench_values $corner [dict get $corners $corner] $prediction $root $netlist [file join $folder $corner.s2p]]
         foreach bench {sp noise} {
             dict set decks [list $corner $bench] [fill [read_text benches/lna_agree_$bench.spice] $values]
         }

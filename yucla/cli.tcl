@@ -12,7 +12,7 @@ namespace eval yucla::cli {
     yucla netlist [SIZED] [options]  the LNA core's schematic, its LVS view and Yucla's prediction
     yucla spiral -l HENRY [-f HZ] [-design FILE]
                                     a drawable spiral and its pi model
-    yucla agree [-corner NAME]      the agreement benches against Yucla's prediction
+    yucla agree [options]           the agreement benches against Yucla's prediction
     yucla zin -nx N -density MA_UM2 -l3 HENRY [-corner NAME] [-vce V]
                                     Zin and Zopt of the degenerated stage over the band
 
@@ -26,6 +26,21 @@ Options of size:
     -out FILE        the sized design (default sized/lna.tcl)
     -report FILE     the sizing report (default sized/lna.report)
     -kit NAME        the process kit under PDK_ROOT (default ihp-sg13g2)
+    -jobs N          ngspice runs at a time (default 2)
+
+Options of netlist:
+    -out FILE        the core's schematic (default netlist/lna_core.spice), with the leaf cells beside it
+    -klvs FILE       the core's view for the kit's KLayout LVS (default netlist/lna_core.klvs.spice)
+    -predictions DIR the folder of Yucla's predictions (default sized)
+    -design FILE     the design file of the prediction (default designs/lna.tcl)
+    -nopredict       write the netlists only
+    -jobs N          ngspice runs at a time (default 2)
+
+Options of agree:
+    -corner NAME     one corner (default every corner of signoff/lna.limits.toml)
+    -netlist DIR     the folder of lna_core.spice and hbt_pair.spice (default netlist)
+    -predictions DIR the folder of Yucla's predictions (default sized)
+    -out DIR         the runs and the compared points (default build/agree)
     -jobs N          ngspice runs at a time (default 2)
 }
 }
@@ -278,7 +293,14 @@ proc yucla::cli::netlist {arguments} {
 
 proc yucla::cli::agree {arguments} {
     if {[catch {
-        lassign [options agree $arguments {{corner.arg "" "one corner"} {jobs.arg 2 "parallel ngspice runs"} {kit.arg ihp-sg13g2 "process kit"}}] parsed rest
+        lassign [options agree $arguments {
+            {corner.arg "" "one corner"}
+            {netlist.arg netlist "folder of the schematics"}
+            {predictions.arg sized "folder of the predictions"}
+            {out.arg build/agree "folder of the runs"}
+            {jobs.arg 2 "parallel ngspice runs"}
+            {kit.arg ihp-sg13g2 "process kit"}
+        }] parsed rest
         if {[llength $rest] > 0} {
             error "yucla: agree takes no argument '[lindex $rest 0]'"
         }
@@ -287,7 +309,8 @@ proc yucla::cli::agree {arguments} {
         return 2
     }
     if {[catch {
-        set judged [yucla::agree::run corners [dict get $parsed corner] jobs [dict get $parsed jobs] kit [dict get $parsed kit]]
+        set judged [yucla::agree::run corners [dict get $parsed corner] netlist [dict get $parsed netlist] \
+            predictions [dict get $parsed predictions] folder [dict get $parsed out] jobs [dict get $parsed jobs] kit [dict get $parsed kit]]
     } message]} {
         puts stderr [lindex [split $message \n] 0]
         return 1
