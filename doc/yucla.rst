@@ -490,6 +490,8 @@ The plot below shows the prediction (lines) against the .sp points and the .nois
 .. image:: lna_agree.png
    :width: 700
 
+``bin/yucla agree`` reads ``netlist/lna_core.spice``, ``netlist/hbt_pair.spice`` and ``sized/lna_core_CORNER.prediction`` unless ``-netlist`` and ``-predictions`` name other folders, and it writes its runs and points into ``build/agree`` or the folder given with ``-out``. ``tests/hbt_count.test`` uses them on ``tests/cases/hbt_count/sized.tcl``, which ``bin/yucla size`` sized from ``tests/cases/hbt_count/design.tcl`` (the committed design on a 7.0 mA budget) to Q1 at Nx = 8. That design misses its own S11 target at fast_cold (-8.0 dB at 22 GHz), which does not matter to the agreement. The test builds hbt_pair from it with the project's make rules in ``build/tests/hbt_count/tree``, requires the kit's LVS to extract Nx = 8 and 6 and match the generated view, and requires ``yucla agree`` to hold at every corner. With Q1 of the same core put back to Nx = 10 in hbt_pair's schematic, as a schematic kept apart from the sizing would leave it, the agreement must fail on Gamma. The tests print both tables, and in ``tclsh tests/run.tcl -file hbt_count.test`` the worst Gamma was 0.144 at tt, 0.170 at slow_hot and 0.109 at fast_cold with Nx = 10 (``count-agree-old-pair``), against 0.017 or less with Nx = 8 (``count-agree``).
+
 The check fails on any point outside its tolerance, on a missing, cut or garbled ngspice output or Touchstone file, and on a corner with no prediction (``tests/agree.test`` and ``tests/touchstone.test``). Its two figures that signoff does not simulate again have a second calculation each. The 290 K referral of the noise bench gives 1 + (L - 1) T / 290 for a matched 6 dB attenuator at -40 and 85 C within 0.01 dB (``referral-attenuator``), and the reader's mu equals the formula worked by hand for two entered points (``figures-by-hand``, 1.458333 and 1.704604).
 
 Checks of the sizing
