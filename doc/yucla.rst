@@ -426,7 +426,7 @@ The Smith chart below shows Zin of the degenerated stage, its conjugate, Zopt an
 The netlist
 -----------
 
-``bin/yucla netlist sized/lna.tcl`` writes the schematic of the LNA core, ``netlist/lna_core.spice``, with the ports RFIN, RFOUT, VCC, IB1, EN and GND. IB1 is the current that the bias cell feeds into QR, whose node is VB1. Q1 and Q2 come in through the hbt_pair cell, the spirals are calls of ``inductor2`` from ``models/inductor2.lib`` with w, s, d, nr and feed, the capacitors are cap_cmim with the top plate first and the bottom plate of CIN and COUT on the pad side, and RD, RSH and the VB2 divider are rppd. The divider is gated at its bottom by an sg13_hv_nmos whose gate is EN, because VB2 lies at about 2.1 V, above VDD12 (design review, finding 5). The decoupling arrays are repeated instances, never ``m``. The same command writes ``netlist/lna_core.klvs.spice``, the view that the kit's KLayout LVS reads. That deck takes devices only from element lines (``L``, ``C``, ``R``, ``M``, ``Q``) and treats an ``X`` call of a kit device as an unknown subcircuit, which it drops. So the view writes each spiral as ``L1 TANK IB1 GND inductor w=... s=... d=... nr_r=2``, each MIM as a ``C`` line with the top plate first, and carries its own hbt_pair, since the deck pairs a ``.subckt`` with the layout cell of the same name. We found these forms by running ``run_lvs.py`` on PCell test cells, where it also reported a mismatch with exit status 0, so its log is what must be read. The command also writes Yucla's prediction of the core at each corner, ``sized/lna_core_CORNER.prediction``. ``make`` runs it whenever ``sized/lna.tcl`` changes, and the test ``netlist-fresh`` holds the committed files equal to fresh ones.
+``bin/yucla netlist sized/lna.tcl`` writes the schematic of the LNA core, ``netlist/lna_core.spice``, with the ports RFIN, RFOUT, VCC, IB1, EN and GND. IB1 is the current that the bias cell feeds into QR, whose node is VB1. Q1 and Q2 come in through the hbt_pair cell, the spirals are calls of ``inductor2`` from ``models/inductor2.lib`` with w, s, d, nr and feed, the capacitors are cap_cmim with the top plate first and the bottom plate of CIN and COUT on the pad side, and RD, RSH and the VB2 divider are rppd. The divider is gated at its bottom by an sg13_hv_nmos whose gate is EN, because VB2 lies at about 2.1 V, above VDD12 (design review, finding 5). The decoupling arrays are repeated instances, never ``m``. The same command writes ``netlist/lna_core.klvs.spice``, the view that the kit's KLayout LVS reads. That deck takes devices only from element lines (``L``, ``C``, ``R``, ``M``, ``Q``) and treats an ``X`` call of a kit device as an unknown subcircuit, which it drops. So the view writes each spiral as ``L1 TANK IB1 GND inductor w=... s=... d=... nr_r=2``, each MIM as a ``C`` line with the top plate first, and carries its own hbt_pair, since the deck pairs a ``.subckt`` with the layout cell of the same name. Beside the core the command writes both views of every leaf cell, ``netlist/CELL.spice`` and ``netlist/CELL.klvs.spice``. hbt_pair is one of them, with Q1 and Q2 at the sized q1_nx and q2_nx and the VB2 MIM at vb2_cap_w by vb2_cap_l, and the core's LVS view holds the same lines, so the schematic follows the emitter count that the layout draws. We found these forms by running ``run_lvs.py`` on PCell test cells, where it also reported a mismatch with exit status 0, so its log is what must be read. The command also writes Yucla's prediction of the core at each corner, ``sized/lna_core_CORNER.prediction``. ``make`` runs it whenever ``sized/lna.tcl`` or a file of ``yucla/`` changes, and the test ``netlist-fresh`` holds the committed files equal to fresh ones. The options ``-out``, ``-klvs`` and ``-predictions`` send the files elsewhere, with the leaf cells beside ``-out``.
 
 The prediction is made for the netlist as the agreement benches run it. Q1 and Q2 are simulated at the sized IB1 in the bias chain, the predicted pad, feed and DC-block plate capacitance sits on RFIN and RFOUT, and there is no wiring inductance, since the schematic holds none.
 
@@ -489,6 +489,8 @@ The plot below shows the prediction (lines) against the .sp points and the .nois
 
 .. image:: lna_agree.png
    :width: 700
+
+``bin/yucla agree`` reads ``netlist/lna_core.spice``, ``netlist/hbt_pair.spice`` and ``sized/lna_core_CORNER.prediction`` unless ``-netlist`` and ``-predictions`` name other folders, and it writes its runs and points into ``build/agree`` or the folder given with ``-out``. ``tests/hbt_count.test`` uses them on ``tests/cases/hbt_count/sized.tcl``, which ``bin/yucla size`` sized from ``tests/cases/hbt_count/design.tcl`` (the committed design on a 7.0 mA budget) to Q1 at Nx = 8. That design misses its own S11 target at fast_cold (-8.0 dB at 22 GHz), which does not matter to the agreement. The test builds hbt_pair from it with the project's make rules in ``build/tests/hbt_count/tree``, requires the kit's LVS to extract Nx = 8 and 6 and match the generated view, and requires ``yucla agree`` to hold at every corner. With Q1 of the same core put back to Nx = 10 in hbt_pair's schematic, as a schematic kept apart from the sizing would leave it, the agreement must fail on Gamma. The tests print both tables, and in ``tclsh tests/run.tcl -file hbt_count.test`` the worst Gamma was 0.144 at tt, 0.170 at slow_hot and 0.109 at fast_cold with Nx = 10 (``count-agree-old-pair``), against 0.017 or less with Nx = 8 (``count-agree``).
 
 The check fails on any point outside its tolerance, on a missing, cut or garbled ngspice output or Touchstone file, and on a corner with no prediction (``tests/agree.test`` and ``tests/touchstone.test``). Its two figures that signoff does not simulate again have a second calculation each. The 290 K referral of the noise bench gives 1 + (L - 1) T / 290 for a matched 6 dB attenuator at -40 and 85 C within 0.01 dB (``referral-attenuator``), and the reader's mu equals the formula worked by hand for two entered points (``figures-by-hand``, 1.458333 and 1.704604).
 
