@@ -7,12 +7,23 @@ import glob
 import math
 import os
 import re
+import shutil
+import subprocess
 import sys
+import tempfile
 
 SUBSTRATE = "VSUBS"
 CSV_HEADER = ["Device", "Net1", "Net2", "Capacitance [fF]", "Resistance [Ω]"]
 LVS_MATCH = "Congratulations! Netlists match."
 LVS_MISMATCH = "Netlists don't match"
+
+# KLayout-PEX's log: a record starts with its level, after the time or the time's blank column
+KPEX_RECORD = re.compile(r"^(?:\[\d\d:\d\d:\d\d\]| {10}) (DEBUG|INFO|WARNING|ERROR|CRITICAL) +(.*?)(?: +\S+\.py:\d+)?$")
+KPEX_CONTINUED = " " * 20
+KPEX_INDUCTOR = re.compile(r"The device model mappings of the tech info are missing or invalid for these LVS device "
+                           r"classes: - inductor \(\d+ devices?\): no mapping")
+KPEX_SECTIONS = ["kpex/2.5D extracted netlist (CSV format)", "Device;Net1;Net2;Capacitance [fF];Resistance [Ω]",
+                 "Extracted netlist CSV", "kpex/2.5D extracted netlist (SPICE format)"]
 
 # element letter, terminal count and substrate terminal of each model that the kit's deck extracts
 MODELS = {
@@ -100,6 +111,42 @@ def subcircuit(text, cell, path):
 def schematic_ports(path, cell):
     ports, _ = subcircuit(read_text(path, "schematic"), cell, path)
     return ports
+
+
+# KLayout-PEX stops with an error at its SPICE step on every cell with an inductor, because its
+# tech data maps no model to it. The capacitance CSV is written by then, so that one error, as the
+# last thing in the log and after the CSV, is accepted. Any other error fails, so that a run which
+# broke off midway is never taken as an extraction with less capacitance.
+def check_kpex(path, status):
+    log = read_text(path, "KLayout-PEX log")
+    if "Traceback (most recent call last)" in log:
+        raise ConvertError(f"KLayout-PEX crashed ({path})")
+    lines = [line.rstrip() for line in log.splitlines()]
+    records = [(index, match) for index, line in enumerate(lines) if (match := KPEX_RECORD.match(line))]
+    errors = [(index, match) for index, match in records if match.group(1) in ("ERROR", "CRITICAL")]
+    if status == 0:
+        if errors:
+            raise ConvertError(f"KLayout-PEX exited 0 but logged an error at line {errors[0][0] + 1} ({path})")
+        return
+    if len(errors) != 1:
+        raise ConvertError(f"KLayout-PEX exited {status} with {len(errors)} errors in its log, not the one "
+                           f"about the inductor's mapping ({path})")
+    start, match = errors[0]
+    tail = lines[start + 1:]
+    while tail and not tail[-1]:
+        tail.pop()
+    if any(not line.startswith(KPEX_CONTINUED) for line in tail):
+        raise ConvertError(f"KLayout-PEX exited {status} and its log goes on after its error ({path})")
+    message = " ".join([match.group(2)] + [line.strip() for line in tail])
+    if not KPEX_INDUCTOR.fullmatch(re.sub(r"\s+", " ", message)):
+        raise ConvertError(f"KLayout-PEX exited {status} with another error than the inductor's mapping: "
+                           f"{message[:120]} ({path})")
+    found = 0
+    for line in lines[:start]:
+        if found < len(KPEX_SECTIONS) and KPEX_SECTIONS[found] in line:
+            found += 1
+    if found < len(KPEX_SECTIONS) or KPEX_SECTIONS[-1] not in next(line for line in reversed(lines[:start]) if line):
+        raise ConvertError(f"KLayout-PEX exited {status} before its capacitance table ({path})")
 
 
 def check_lvs(path):
@@ -237,10 +284,77 @@ def device_call(device, rename, feed):
         values = f"w={micron(parameters['w'])} l={micron(parameters['l'])} ng={parameters['ng']}"
     else:
         model = "inductor2"
-        values = (f"w={micron(parameter(parameters, 'w', name))} s={micron(parameter(parameters, 's', name))} "
-                  f"d={micron(parameter(parameters, 'd', name))} nr_r={count(parameters, 'nr_r', name)} "
-                  f"feed={feed:g}u")
+        values = spiral_geometry(parameters, name, feed) + " caps=0"
     return f"{instance} {terminals} {model} {values}"
+
+
+def spiral_geometry(parameters, name, feed):
+    return (f"w={micron(parameter(parameters, 'w', name))} s={micron(parameter(parameters, 's', name))} "
+            f"d={micron(parameter(parameters, 'd', name))} nr_r={count(parameters, 'nr_r', name)} feed={feed:g}u")
+
+
+# The capacitances of each spiral as the model holds them at cap_cpara = 1, evaluated by ngspice from
+# the model file itself, so that its expressions stay the only ones. Returns a list of
+# (LA to SUB, LB to SUB, LA to LB) in farads, one for each geometry.
+def spiral_capacitances(model, geometries):
+    program = shutil.which("ngspice")
+    if program is None:
+        raise ConvertError("no ngspice on PATH, which evaluates the spiral model's capacitances")
+    if not os.path.isfile(model):
+        raise ConvertError(f"no spiral model {model}")
+    names = [(index, element) for index in range(1, len(geometries) + 1) for element in ("ca", "cb", "cu")]
+    deck = ["* the capacitances of inductor2 at cap_cpara = 1, for layout/pex_convert.py",
+            ".param cap_cpara = 1",
+            f".include {os.path.abspath(model)}"]
+    for index, geometry in enumerate(geometries, 1):
+        deck += [f"XS{index} a{index} b{index} 0 inductor2 {geometry}", f"V{index} a{index} 0 0"]
+    deck += [".control", "op", "set numdgt=12"]
+    deck += [f"print @c.xs{index}.{element}[capacitance]" for index, element in names]
+    deck += [".endc", ".end"]
+    with tempfile.TemporaryDirectory() as folder:
+        path = os.path.join(folder, "caps.spice")
+        with open(path, "w", encoding="utf-8") as handle:
+            handle.write("\n".join(deck) + "\n")
+        environment = dict(os.environ, OMP_NUM_THREADS="1", HOME=folder)
+        try:
+            run = subprocess.run([program, "-b", path], cwd=folder, env=environment, capture_output=True,
+                                 text=True, timeout=120)
+        except subprocess.TimeoutExpired:
+            raise ConvertError("ngspice took over 120 s on the spiral model's capacitances")
+    if run.returncode != 0:
+        raise ConvertError(f"ngspice exited {run.returncode} on the spiral model's capacitances: "
+                           f"{(run.stderr or run.stdout).strip()[-300:]}")
+    printed = {}
+    for line in run.stdout.splitlines():
+        match = re.fullmatch(r"@c\.xs(\d+)\.(ca|cb|cu)\[capacitance\] = (\S+)", line.strip())
+        if match:
+            try:
+                value = float(match.group(3))
+            except ValueError:
+                raise ConvertError(f"ngspice printed {line.strip()!r}, not a capacitance")
+            if not math.isfinite(value) or value < 0:
+                raise ConvertError(f"ngspice printed {line.strip()!r}, out of range")
+            printed[(int(match.group(1)), match.group(2))] = value
+    missing = [f"xs{index}.{element}" for index, element in names if (index, element) not in printed]
+    if missing:
+        raise ConvertError(f"ngspice printed no capacitance of {' '.join(missing)} from {model}")
+    return [tuple(printed[(index, element)] for element in ("ca", "cb", "cu"))
+            for index in range(1, len(geometries) + 1)]
+
+
+# The capacitors that the call with caps=0 leaves out, beside it. Their values are those at
+# cap_cpara = 1, because signoff reads a capacitor's value only as a plain number, and the element
+# multiplier carries the cap corner.
+def spiral_capacitors(device, rename, capacitances):
+    name, _, nets, _ = device
+    base = "C" + re.sub(r"[^A-Za-z0-9_]", "", name)
+    la, lb, substrate = (rename[net] for net in nets)
+    first, second, across = capacitances
+    lines = [f"{base}A {la} {substrate} {first * 1e15:.6g}f m={{cap_cpara}}",
+             f"{base}B {lb} {substrate} {second * 1e15:.6g}f m={{cap_cpara}}"]
+    if across > 0:
+        lines.append(f"{base}U {la} {lb} {across * 1e15:.6g}f m={{cap_cpara}}")
+    return lines
 
 
 def run_files(run, cell):
@@ -252,7 +366,7 @@ def run_files(run, cell):
             os.path.join(folder, f"{cell}_k25d_pex_netlist.csv"))
 
 
-def convert(cell, run, schematic, sized):
+def convert(cell, run, schematic, sized, model):
     lvs_log, lvs_netlist, capacitance_csv = run_files(run, cell)
     check_lvs(lvs_log)
     ports = schematic_ports(schematic, cell)
@@ -302,7 +416,16 @@ def convert(cell, run, schematic, sized):
     lines = [f"* {cell} extracted by KLayout-PEX (2.5D, devices black-boxed), from {run}",
              "",
              f".subckt {cell} {' '.join(ports)}"]
-    lines += [device_call(device, rename, feed) for device in merge_fingers(devices)]
+    merged = merge_fingers(devices)
+    spirals = [device for device in merged if device[1] == "inductor"]
+    capacitances = {}
+    if spirals:
+        geometries = [spiral_geometry(device[3], device[0], feed) for device in spirals]
+        capacitances = dict(zip((device[0] for device in spirals), spiral_capacitances(model, geometries)))
+    for device in merged:
+        lines.append(device_call(device, rename, feed))
+        if device[0] in capacitances:
+            lines += spiral_capacitors(device, rename, capacitances[device[0]])
     for index, (key, value) in enumerate(totals.items(), 1):
         lines.append(f"C{index} {pairs[key][0]} {pairs[key][1]} {value:.6g}f")
     lines.append(f".ends {cell}")
@@ -316,11 +439,15 @@ def main():
     parser.add_argument("output")
     parser.add_argument("--schematic", help="default netlist/CELL.spice")
     parser.add_argument("--sized", default="sized/lna.tcl")
+    parser.add_argument("--model", default="models/inductor2.lib", help="the spiral model")
+    parser.add_argument("--kpex-log", required=True, help="KLayout-PEX's console output")
+    parser.add_argument("--kpex-status", required=True, type=int, help="KLayout-PEX's exit status")
     arguments = parser.parse_args()
     schematic = arguments.schematic or f"netlist/{arguments.cell}.spice"
 
     try:
-        netlist = convert(arguments.cell, arguments.run, schematic, arguments.sized)
+        check_kpex(arguments.kpex_log, arguments.kpex_status)
+        netlist = convert(arguments.cell, arguments.run, schematic, arguments.sized, arguments.model)
     except ConvertError as error:
         print(f"pex_convert: {arguments.cell}: {error}", file=sys.stderr)
         return 1

@@ -1,7 +1,9 @@
 * inductor2: Yucla's pi model of an octagonal TopMetal2 spiral with a TopMetal1 underpass over a Metal1 shield
 
-* feed is the length of each of the two leads inside the IND box
-.subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1 feed=0
+* feed is the length of each of the two leads inside the IND box. caps=0 leaves out CA, CB and CU,
+* for an extracted netlist that writes them beside the call (layout/pex_convert.py), because signoff
+* counts only the capacitors that it reads there as plain numbers.
+.subckt inductor2 LA LB SUB w=2u s=2.1u d=15.48u nr_r=1 feed=0 caps=1
 
 * Every expression is in braces, because ngspice 45 splits a bare ".param x = f(a) + b" at the
 * spaces and fails.
@@ -81,8 +83,8 @@ R1 LA ladder {r_dc}
 R2 ladder inner {r_shunt}
 LX ladder inner {l_shunt}
 LS inner LB {l_series}
-CA LA SUB {c_ox/2}
-CB LB SUB {c_ox/2}
-CU LA LB {c_under}
+CA LA SUB {caps*c_ox/2}
+CB LB SUB {caps*c_ox/2}
+CU LA LB {caps*c_under}
 
 .ends inductor2
