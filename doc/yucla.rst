@@ -257,7 +257,7 @@ The smallest drawable spiral is one turn at width_min and space_min with d on th
 
 ``yucla spiral -l 352e-12`` prints the chosen spiral and its model, one value a line, at the band centre (28.9 GHz) unless ``-f`` is given. With ``designs/lna.tcl`` it gives w = 8 um, nr = 2, d = 44.61 um, an outer size of 80.81 um, r_dc = 0.771 ohm, c_ox = 37.4 fF and Q = 29.
 
-In a netlist the spiral is written as ``XL1 a b sub inductor2 w=2u s=2.1u d=15.48u nr_r=1 feed=6u``, in metres. The turn count is called ``nr_r`` as in the kit's KLayout LVS deck and its xschem symbol, because signoff's own LVS reads it under that name and drops an ``nr``. ``feed`` defaults to 0, so a netlist must give it to match Yucla's l_h. The model reads ``cap_cpara``, so every deck must load the kit's ``cornerCAP.lib``.
+In a netlist the spiral is written as ``XL1 a b sub inductor2 w=2u s=2.1u d=15.48u nr_r=1 feed=6u``, in metres. The turn count is called ``nr_r`` as in the kit's KLayout LVS deck and its xschem symbol, because signoff's own LVS reads it under that name and drops an ``nr``. ``feed`` defaults to 0, so a netlist must give it to match Yucla's l_h. The model reads ``cap_cpara``, so every deck must load the kit's ``cornerCAP.lib``. ``caps=0`` leaves CA, CB and CU out, for our extraction, which writes them beside the call as plain capacitors (doc/layout.rst). ``caps`` defaults to 1, which every schematic uses.
 
 Checks of the spiral model
 --------------------------
@@ -300,9 +300,14 @@ Every figure below comes from ``tests/spiral.test``.
    * - best-Q pick and outer_max
      - the greater Q in either order, and outer_max 0.01 um under the least outer size refused
      - best-order, choose-best-q, choose-outer-just-small
+   * - c_ox + c_under of the four drawn spirals
+     - KLayout-PEX on copies of the layouts without the IND box (``tests/fixtures/spiral_no_ind``), within 10 %: 41.8 against 44.4 fF for spiral_l1, 35.5 against 37.9 fF for spiral_l2, 6.4 against 6.2 fF for spiral_l3 and 49.6 against 50.7 fF for spiral_l4
+     - cap-no-ind, cap-no-ind-current
    * - models/inductor2.lib
      - Y11 and Y21 of an ngspice .ac run at 10, 30 and 60 GHz against yucla::spiral within 1 %, two turns at cap_typ and one turn at cap_wcs
      - spice-agreement
+
+Without its IND box KLayout-PEX takes the spiral as wiring, so LA and LB become one net and its capacitance to the shield and the substrate is a second calculation of c_ox. Its figure also holds the 1.2 to 1.4 fF of the leads outside the box and leaves out c_under, which lies within the one net. ``cap-no-ind-current`` fails when the committed netlists no longer hold the spirals of the fixture, which must then be made again as its README says.
 
 Note that the PCell's lEstim is not computed from the geometry. The kit's KLayout PCell code gives it as the default of its lEstim parameter (33.303pH for inductor2 and 221.5pH for inductor3), so only the default geometries can be compared, and we compare them without feeds. The ladder is exact only at its fit points. For the four geometries of ladder-midband it reads up to 11 % low on a narrow single turn and up to 14 % high on a 10 um single turn.
 

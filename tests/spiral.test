@@ -133,6 +133,58 @@ test cox-line {c_ox per um of a 2 um and a 10 um TopMetal2 line is eps (1.15 w/h
     return $results
 } -result {86.86 1 121.19 1}
 
+# Second calculation of c_ox + c_under: KLayout-PEX on copies of the drawn spirals without their IND
+# box, pins and texts, where it takes the spiral as wiring (tests/fixtures/spiral_no_ind). LA and LB
+# are then one net, LA,LB, whose capacitance to GND and the substrate includes the 1.2 to 1.4 fF of
+# the leads outside the IND box.
+set no_ind_spirals {
+    spiral_l1 {8.5 2.1 47.835 2}
+    spiral_l2 {7.5 2.1 42.655 2}
+    spiral_l3 {2 2.1 18.04 1}
+    spiral_l4 {10 2.1 110.95 1}
+}
+
+proc no_ind_capacitance {cell} {
+    set path tests/fixtures/spiral_no_ind/${cell}_k25d_pex_netlist.csv
+    set total 0.0
+    set rows 0
+    foreach line [lrange [split [string trim [read_file $path]] \n] 1 end] {
+        lassign [split $line \;] name first second value
+        if {![string is double -strict $value]} {
+            error "$path: garbled row '$line'"
+        }
+        if {($first eq "LA,LB") != ($second eq "LA,LB")} {
+            set total [expr {$total + $value}]
+            incr rows
+        }
+    }
+    if {$rows == 0} {
+        error "$path: no capacitance of the net LA,LB"
+    }
+    return $total
+}
+
+test cap-no-ind {c_ox + c_under at cpara 1.0 lies within 10 % of KLayout-PEX's capacitance of the spiral drawn without its IND box} -body {
+    set results {}
+    dict for {cell geometry} $no_ind_spirals {
+        set model [yucla::spiral::model {*}$geometry 1.0 27 6]
+        set modelled [expr {([dict get $model c_ox] + [dict get $model c_under]) * 1e15}]
+        set extracted [no_ind_capacitance $cell]
+        lappend results $cell [format %.1f $modelled] [format %.1f $extracted] [close_to $modelled $extracted 0.10]
+    }
+    return $results
+} -result {spiral_l1 41.8 44.4 1 spiral_l2 35.5 37.9 1 spiral_l3 6.4 6.2 1 spiral_l4 49.6 50.7 1}
+
+test cap-no-ind-current {the fixture's spirals are those of the committed netlists, with 6 um feeds} -body {
+    set results {}
+    dict for {cell geometry} $no_ind_spirals {
+        lassign $geometry w s d nr
+        set expected " LA LB GND inductor2 w=${w}u s=${s}u d=${d}u nr_r=$nr feed=6u"
+        lappend results [expr {[string first $expected [read_file netlist/$cell.spice]] >= 0}]
+    }
+    return $results
+} -result {1 1 1 1}
+
 # The constants of yucla::spiral against the kit's typical ITF. A conductor sits on the dielectric
 # listed below it, so its bottom is the sum of the dielectrics under it.
 test stack-from-itf {the layer stack of the model is the kit's ITF, which gives no temperature coefficient} -body {
