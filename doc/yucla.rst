@@ -167,7 +167,7 @@ Two ideal dual-LC networks can be checked with ``yucla crossings``. For fC = 30 
 The design file
 ---------------
 
-``designs/lna.tcl`` holds what the designer chooses: the band, the port impedances, the supplies, the current budget, the spread of the bias current that the bias cell must hold (0.88 at slow_hot and 1.12 at fast_cold), the sizing's own targets, VCE of Q1, the emitter count of Q2, the geometry behind the fixed capacitance of the ports and the spiral limits. Each line is ``set key value`` with a number. An unknown, missing, repeated or non-numeric key stops Yucla with its name and line.
+``designs/lna.tcl`` holds what the designer chooses: the band, the port impedances, the supplies, the current budget, the spread of the bias current that the bias cell must hold (0.88 at slow_hot and 1.12 at fast_cold), the sizing's own targets, VCE of Q1, the emitter count of Q2, the geometry behind the fixed capacitance of the ports and the spiral limits. Each line is ``set key value`` with a number in decimal notation. An unknown, missing, repeated or non-numeric key stops Yucla with its name and line. Every value is read as a real number, so 50 and 50.0 are the same, except the counts (q2_nx, qr_nx, vb2_switch_ng, spiral_turns_max, pad_shield_metal and feed_metal), which must be written as whole numbers. The sized design, the tables and the numbers on the command line are read the same way, and ``-jobs`` and ``-nx`` take whole numbers only.
 
 The targets are the sizing's margins, and the specification's limits stay in ``signoff/``.
 
@@ -416,7 +416,7 @@ Every target of the sizing is held at every corner but one. S11 at slow_hot reac
 
 The second pass leaves the polish where the first left it, and the smaller pad moved the search to a poorer optimum. Before the band figures were held without the wiring too, the same design space met -11.72 dB with the wiring once, but the schematic without wiring then reached only -10.3 dB at slow_hot, which is why the sizing now holds both. The NF is optimistic where the spiral model is, because its Q of 14 to 31 leaves out the proximity effect and the shield's loss (section Limits of the model).
 
-The benchmark line of the committed report gives 24 ngspice runs and 248.1 s on one core for one sizing from the committed tables (``make size``), since all three candidates were tried when none held every target. The seconds change from run to run. The aim was at most 50 runs and 30 s, so the runs are within it and the time is not. Most of the time goes into the Nelder-Mead searches of steps 6 to 8, which evaluate the network at three corners for every trial.
+The benchmark line of the committed report gives 24 ngspice runs and 137.8 s for one sizing from the committed tables (the run of ``bin/yucla size designs/lna.tcl`` that wrote it, with the default two ngspice runs at a time), since all three candidates were tried when none held every target. The seconds change from run to run. The aim was at most 50 runs and 30 s, so the runs are within it and the time is not. Most of the time goes into the Nelder-Mead searches of steps 6 to 8, which evaluate the network at three corners for every trial.
 
 The Smith chart below shows Zin of the degenerated stage, its conjugate, Zopt and the source impedance Zs that the matching network presents to Q1's base, from 22 to 38 GHz at tt. ``make`` draws it into ``build/doc/lna_smith.png`` with ``doc/smith_chart.py`` from the block "Impedances at tt" of ``sized/lna.report``, and ``doc/lna_smith.png`` is a copy of that drawing. Zs follows Zin* over the band in a tight loop, which is the dual-LC tank at work, while Zopt lies above it and meets it only towards 38 GHz.
 

@@ -54,9 +54,8 @@ proc yucla::cli::main {arguments} {
                 puts stderr "yucla: characterise takes no argument '[lindex $rest 0]'"
                 return 2
             }
-            set jobs [dict get $parsed jobs]
-            if {![string is integer -strict $jobs] || $jobs < 1} {
-                puts stderr "yucla: -jobs wants a positive count, not '$jobs'"
+            if {[catch {jobs characterise $parsed} jobs]} {
+                puts stderr $jobs
                 return 2
             }
             set out [dict get $parsed out]
@@ -112,8 +111,9 @@ proc yucla::cli::options {command arguments options} {
     return [list $parsed $arguments]
 }
 
-# Options of a command that takes no argument, with the named ones as numbers
-proc yucla::cli::numbers {command arguments options names} {
+# Options of a command that takes no argument, the named ones read as doubles and the counts as
+# integers
+proc yucla::cli::numbers {command arguments options names {counts {}}} {
     lassign [options $command $arguments $options] parsed rest
     if {[llength $rest] > 0} {
         error "yucla: $command takes no argument '[lindex $rest 0]'"
@@ -122,15 +122,37 @@ proc yucla::cli::numbers {command arguments options names} {
     foreach name $names {
         dict set values $name [number $parsed $name $command]
     }
+    foreach name $counts {
+        dict set values $name [count $parsed $name $command]
+    }
     list $parsed $values
 }
 
 proc yucla::cli::number {parsed name command} {
     set value [dict get $parsed $name]
-    if {![string is double -strict $value]} {
+    set read [yucla::kit::real $value]
+    if {$read eq ""} {
         error "yucla: $command wants -$name with a number, not '$value'"
     }
-    return $value
+    return $read
+}
+
+proc yucla::cli::count {parsed name command} {
+    set value [dict get $parsed $name]
+    set read [yucla::kit::whole $value]
+    if {$read eq ""} {
+        error "yucla: $command wants -$name with a whole number, not '$value'"
+    }
+    return $read
+}
+
+# ngspice runs at a time
+proc yucla::cli::jobs {command parsed} {
+    set jobs [yucla::kit::whole [dict get $parsed jobs]]
+    if {$jobs eq "" || $jobs < 1} {
+        error "yucla: $command wants -jobs with a positive count, not '[dict get $parsed jobs]'"
+    }
+    return $jobs
 }
 
 proc yucla::cli::size {arguments} {
@@ -146,12 +168,12 @@ proc yucla::cli::size {arguments} {
             {kit.arg ihp-sg13g2 "process kit"}
             {jobs.arg 2 "parallel ngspice runs"}
         }] parsed rest
+        if {[llength $rest] > 0} {
+            error "yucla: size takes one design file, not '[join $rest]'"
+        }
+        set jobs [jobs size $parsed]
     } message]} {
         puts stderr $message
-        return 2
-    }
-    if {[llength $rest] > 0} {
-        puts stderr "yucla: size takes one design file, not '[join $rest]'"
         return 2
     }
     set command [list bin/yucla size $design]
@@ -161,7 +183,7 @@ proc yucla::cli::size {arguments} {
         }
     }
     if {[catch {
-        set result [yucla::size::run design $design kit [dict get $parsed kit] jobs [dict get $parsed jobs]]
+        set result [yucla::size::run design $design kit [dict get $parsed kit] jobs $jobs]
         yucla::size::write $result [dict get $parsed out] [dict get $parsed report] [join $command]
     } message]} {
         puts stderr [lindex [split $message \n] 0]
@@ -173,8 +195,8 @@ proc yucla::cli::size {arguments} {
 
 proc yucla::cli::window {arguments} {
     if {[catch {
-        lassign [numbers window $arguments {{z0.arg "" "reference impedance"} {s11.arg -10 "bound in dB"}} {}] parsed
-        lassign [yucla::matching::window [dict get $parsed z0] [dict get $parsed s11]] low high
+        lassign [numbers window $arguments {{z0.arg "" "reference impedance"} {s11.arg -10 "bound in dB"}} {z0 s11}] parsed values
+        lassign [yucla::matching::window [dict get $values z0] [dict get $values s11]] low high
     } message]} {
         puts stderr $message
         return 2
@@ -209,7 +231,7 @@ proc yucla::cli::zin {arguments} {
             {nx.arg "" "emitter count"} {density.arg "" "mA/um2"} {l3.arg "" "H"}
             {corner.arg tt "corner"} {vce.arg 1.2 "V"} {design.arg designs/lna.tcl "design file"}
             {kit.arg ihp-sg13g2 "process kit"}
-        } {nx density l3 vce}] parsed values
+        } {density l3 vce} {nx}] parsed values
     } message]} {
         puts stderr $message
         return 2
@@ -259,6 +281,7 @@ proc yucla::cli::netlist {arguments} {
         if {[llength $rest] > 0} {
             error "yucla: netlist takes one sized design, not '[join $rest]'"
         }
+        set jobs [jobs netlist $parsed]
     } message]} {
         puts stderr $message
         return 2
@@ -266,7 +289,7 @@ proc yucla::cli::netlist {arguments} {
     if {[catch {
         set written [yucla::netlist::write [dict create sized $sized out [dict get $parsed out] klvs [dict get $parsed klvs] \
             predictions [dict get $parsed predictions] design [dict get $parsed design] kit [dict get $parsed kit] \
-            limits signoff/lna.limits.toml tables sized folder build/yucla/netlist jobs [dict get $parsed jobs] \
+            limits signoff/lna.limits.toml tables sized folder build/yucla/netlist jobs $jobs \
             predict [expr {![dict get $parsed nopredict]}] command "bin/yucla netlist $sized"]]
     } message]} {
         puts stderr [lindex [split $message \n] 0]
@@ -282,12 +305,13 @@ proc yucla::cli::agree {arguments} {
         if {[llength $rest] > 0} {
             error "yucla: agree takes no argument '[lindex $rest 0]'"
         }
+        set jobs [jobs agree $parsed]
     } message]} {
         puts stderr $message
         return 2
     }
     if {[catch {
-        set judged [yucla::agree::run corners [dict get $parsed corner] jobs [dict get $parsed jobs] kit [dict get $parsed kit]]
+        set judged [yucla::agree::run corners [dict get $parsed corner] jobs $jobs kit [dict get $parsed kit]]
     } message]} {
         puts stderr [lindex [split $message \n] 0]
         return 1

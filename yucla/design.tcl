@@ -10,11 +10,14 @@ namespace eval yucla::design {
         wire_ph_per_um q2_base_loop_um q1_emitter_ground_um
         rppd_width_um
     }
+    variable counts {q2_nx qr_nx vb2_switch_ng spiral_turns_max pad_shield_metal feed_metal}
 }
 
 # Reads a design file of `set key value` lines. Every key must be known, numeric and given once.
+# Counts read as integers and every other value as a double.
 proc yucla::design::read {path} {
     variable keys
+    variable counts
     set design {}
     foreach entry [yucla::kit::content_lines $path "yucla: cannot read the design file $path"] {
         lassign $entry number text
@@ -24,13 +27,20 @@ proc yucla::design::read {path} {
         if {$key ni $keys} {
             error "yucla: $path:$number: unknown key $key"
         }
-        if {![string is double -strict $value]} {
-            error "yucla: $path:$number: $key is '$value', not a number"
+        if {$key in $counts} {
+            set read [yucla::kit::whole $value]
+            set kind "a whole number"
+        } else {
+            set read [yucla::kit::real $value]
+            set kind "a number"
+        }
+        if {$read eq ""} {
+            error "yucla: $path:$number: $key is '$value', not $kind"
         }
         if {[dict exists $design $key]} {
             error "yucla: $path:$number: $key is set twice"
         }
-        dict set design $key $value
+        dict set design $key $read
     }
     foreach key $keys {
         if {![dict exists $design $key]} {
@@ -44,16 +54,11 @@ proc yucla::design::read {path} {
 proc yucla::design::check {design path} {
     dict with design {}
     if {$band_low_ghz <= 0 || $band_high_ghz <= $band_low_ghz} {
-        error "yucla: $path: the band $band_low_ghz to $band_high_ghz GHz is empty"
+        error "yucla: $path: the band [format %g $band_low_ghz] to [format %g $band_high_ghz] GHz is empty"
     }
     foreach key {source_ohm load_ohm vcc_v vdd12_v supply_budget_ma supply_max_ma wiring_factor q2_nx qr_nx} {
         if {[dict get $design $key] <= 0} {
             error "yucla: $path: $key must be positive"
-        }
-    }
-    foreach key {q2_nx qr_nx vb2_switch_ng spiral_turns_max pad_shield_metal feed_metal} {
-        if {![string is integer -strict [dict get $design $key]]} {
-            error "yucla: $path: $key must be a whole number"
         }
     }
     if {$s11_max_db >= 0} {

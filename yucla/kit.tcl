@@ -182,6 +182,25 @@ proc yucla::kit::passives {kit corner} {
         temp [dict get $corner temp]
 }
 
+# A number from a file or the command line, as a double, or "" for anything but a finite number in
+# decimal notation. Every number enters as a double, because expr divides two integers as
+# integers and Tcl reads 010 as octal.
+proc yucla::kit::real {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text] || [scan $text %g value] != 1
+        || !(abs($value) < Inf)} {
+        return ""
+    }
+    return $value
+}
+
+# A count from a file or the command line, as an integer of up to nine decimal digits, or ""
+proc yucla::kit::whole {text} {
+    if {![regexp {^[-+]?[0-9]{1,9}$} $text] || [scan $text %d value] != 1} {
+        return ""
+    }
+    return $value
+}
+
 # The lines of a text file that are neither blank nor comments, each as {number text}. unreadable
 # is the error when the file cannot be opened.
 proc yucla::kit::content_lines {path unreadable} {

@@ -1,16 +1,28 @@
 namespace eval yucla::netlist {
     variable ports {RFIN RFOUT VCC IB1 EN GND}
+    variable counts {q1_nx q2_nx qr_nx l1_nr l2_nr l3_nr l4_nr vb2_switch_ng vb1_decouple_count vcc_decouple_count}
 }
 
-# Reads a sized design written by yucla size
+# Reads a sized design written by yucla size, the counts as integers and every other value as a double
 proc yucla::netlist::read_sized {path} {
+    variable counts
     set sized {}
     foreach entry [yucla::kit::content_lines $path "yucla: cannot read the sized design $path"] {
         lassign $entry number text
-        if {![regexp {^set\s+([a-z0-9_]+)\s+(\S+)$} $text -> key value] || ![string is double -strict $value]} {
+        if {![regexp {^set\s+([a-z0-9_]+)\s+(\S+)$} $text -> key value]} {
             error "yucla: $path:$number: cannot read '$text'"
         }
-        dict set sized $key $value
+        if {$key in $counts} {
+            set read [yucla::kit::whole $value]
+            set kind "a whole number"
+        } else {
+            set read [yucla::kit::real $value]
+            set kind "a number"
+        }
+        if {$read eq ""} {
+            error "yucla: $path:$number: $key is '$value', not $kind"
+        }
+        dict set sized $key $read
     }
     foreach key {q1_nx q2_nx qr_nx ib1_ua l1_w l2_w l3_w l4_w c1_side cin_side cout_side rd_l rsh_l vb2_top_l vb2_bottom_l
                  vb2_switch_w vb2_switch_ng vb1_decouple_count vcc_decouple_count rfin_fixed_ff rfout_fixed_ff} {
@@ -40,14 +52,14 @@ proc yucla::netlist::rppd {name a b w l view} {
 
 proc yucla::netlist::npn {name c b e nx view} {
     set letter [expr {$view eq "klvs" ? [string range $name 1 end] : $name}]
-    return "$letter $c $b $e GND npn13G2 Nx=[expr {int($nx)}] le=0.9u we=0.07u"
+    return "$letter $c $b $e GND npn13G2 Nx=$nx le=0.9u we=0.07u"
 }
 
 # The kit's KLayout LVS reads devices only from element lines (L, C, R, M, Q), and calls the
 # spiral's device class inductor with the turns as nr_r and no feed.
 proc yucla::netlist::spiral {name a b sized spiral feed view} {
     set geometry "w=[um [dict get $sized ${spiral}_w]] s=[um [dict get $sized ${spiral}_s]] d=[um [dict get $sized ${spiral}_d]]"
-    set turns [expr {int([dict get $sized ${spiral}_nr])}]
+    set turns [dict get $sized ${spiral}_nr]
     if {$view eq "klvs"} {
         return "[string range $name 1 end] $a $b GND inductor $geometry nr_r=$turns"
     }
@@ -91,7 +103,7 @@ proc yucla::netlist::core {sized feed command {view spice}} {
     if {$view eq "klvs"} {
         lappend lines "MSW $switch"
     } else {
-        lappend lines "XMSW $switch ng=[expr {int([dict get $sized vb2_switch_ng])}]"
+        lappend lines "XMSW $switch ng=[dict get $sized vb2_switch_ng]"
     }
 
     # decoupling arrays, one instance a MIM
@@ -128,7 +140,7 @@ proc yucla::netlist::cells {sized feed view} {
     dict set cells vb2_bias [list "VCC VB2 EN GND" [list \
         [rppd XRTOP VCC VB2 [dict get $sized vb2_top_w] [dict get $sized vb2_top_l] $view] \
         [rppd XRBOT VB2 SW [dict get $sized vb2_bottom_w] [dict get $sized vb2_bottom_l] $view] \
-        [expr {$view eq "klvs" ? "MSW $switch" : "XMSW $switch ng=[expr {int([dict get $sized vb2_switch_ng])}]"}]]]
+        [expr {$view eq "klvs" ? "MSW $switch" : "XMSW $switch ng=[dict get $sized vb2_switch_ng]"}]]]
     return $cells
 }
 

@@ -80,10 +80,10 @@ proc yucla::passive::mim_side {capacitance limits} {
     set side [expr {round($side * 100.0) / 100.0}]
     lassign $limits low high
     if {$side < $low} {
-        error "yucla: a MIM of [format %.1f [expr {$capacitance * 1e15}]] fF would be [format %.2f $side] um, below the least side of $low um"
+        error "yucla: a MIM of [format %.1f [expr {$capacitance * 1e15}]] fF would be [format %.2f $side] um, below the least side of [format %g $low] um"
     }
     if {$side > $high} {
-        error "yucla: a MIM of [format %.1f [expr {$capacitance * 1e15}]] fF would be [format %.2f $side] um, above the largest side of $high um"
+        error "yucla: a MIM of [format %.1f [expr {$capacitance * 1e15}]] fF would be [format %.2f $side] um, above the largest side of [format %g $high] um"
     }
     return $side
 }
@@ -112,7 +112,7 @@ proc yucla::passive::rppd_length {resistance w} {
     variable rppd_head
     set body [expr {$resistance - 2.0 * $rppd_head / $w}]
     if {$body <= 0} {
-        error "yucla: [format %.1f $resistance] ohm is below the heads of an rppd of $w um"
+        error "yucla: [format %.1f $resistance] ohm is below the heads of an rppd of [format %g $w] um"
     }
     expr {round($body * ($w + 0.012) / 260.0 * 100.0) / 100.0}
 }

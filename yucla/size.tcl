@@ -84,7 +84,7 @@ proc yucla::size::degeneration {model fc zl target l3_least} {
     while {[lindex [yucla::stage::zin $model $high $fc $zl] 0] < $target} {
         set high [expr {$high * 2.0}]
         if {$high > 1e-8} {
-            error "yucla: no degeneration up to 10 nH brings Re Zin to $target ohm"
+            error "yucla: no degeneration up to 10 nH brings Re Zin to [format %g $target] ohm"
         }
     }
     for {set i 0} {$i < 60} {incr i} {
@@ -431,7 +431,7 @@ proc yucla::size::deck {context sized corner which ib1} {
         "XQ2 c2 b2 e2 0 t2 npn13G2_5t Nx=[dict get $sized q2_nx]" \
         "RTOP vcc d2 [format %.6g [dict get $model vb2_top]]" \
         "RBOT d2 nb [format %.6g [dict get $model vb2_bottom]]" \
-        "XSW nb en 0 0 sg13_hv_nmos w=[dict get $sized vb2_switch_w]u l=0.45u ng=[dict get $sized vb2_switch_ng]" \
+        "XSW nb en 0 0 sg13_hv_nmos w=[yucla::netlist::um [dict get $sized vb2_switch_w]] l=0.45u ng=[dict get $sized vb2_switch_ng]" \
         "LB2 d2 b2 1" \
         "VIC2 vcc vccq dc 0" \
         "RL4 vccq c2x [format %.6g [dict get $model l4 r_dc]]" \
@@ -536,7 +536,7 @@ proc yucla::size::context {option} {
     set high [dict get $design band_high_ghz]
     set noise $yucla::device::noise_frequencies
     if {$low < [lindex $noise 0] || $high > [lindex $noise end]} {
-        error "yucla: the band $low to $high GHz lies outside the table's frequencies, [lindex $noise 0] to [lindex $noise end] GHz"
+        error "yucla: the band [format %g $low] to [format %g $high] GHz lies outside the table's frequencies, [lindex $noise 0] to [lindex $noise end] GHz"
     }
     set context [dict create design $design kit $kit folder [dict get $option folder] jobs [dict get $option jobs]]
     dict set context corners $corners
@@ -697,7 +697,7 @@ proc yucla::size::describe_miss {miss} {
     lassign $miss name corner value f target
     set what [dict get {s11 "S11" nf "NF" s21 "S21" mu "mu"} $name]
     set unit [expr {$name eq "mu" ? "" : " dB"}]
-    format "%s target %s%s missed at %s: best %.3f%s at %.0f GHz" $what $target $unit $corner $value $unit [expr {$f / 1e9}]
+    format "%s target %g%s missed at %s: best %.3f%s at %.0f GHz" $what $target $unit $corner $value $unit [expr {$f / 1e9}]
 }
 
 # The whole sizing. Returns the sized values, the report text and the number of ngspice runs.
@@ -724,7 +724,7 @@ proc yucla::size::run {args} {
     # a stage conjugate matched at the top of the band is the least noise the LNA can reach there
     set quietest [lindex $found 0]
     if {[dict get $quietest nf_high] > [dict get $design nf_max_db]} {
-        error [format "yucla: the design cannot meet its targets: NF target %s dB, best %.3f dB (Nx %d at %.2f mA/um2 matched at %s GHz)" \
+        error [format "yucla: the design cannot meet its targets: NF target %g dB, best %.3f dB (Nx %d at %.2f mA/um2 matched at %g GHz)" \
             [dict get $design nf_max_db] [dict get $quietest nf_high] [dict get $quietest nx] [dict get $quietest density] [dict get $design band_high_ghz]]
     }
 
@@ -820,16 +820,16 @@ proc yucla::size::report {result command} {
     set quiet [yucla::table::least [yucla::table::amplifying $series $f_high] nfmin${column}_db]
     set fastest [yucla::table::peak $series ft_ghz]
     lappend lines "== Step 1: current density of Q1" \
-        "Table sized/npn13g2_tt.table, Nx [dict get $sized q1_nx], VCE [dict get $design q1_vce_v] V." \
+        "Table sized/npn13g2_tt.table, Nx [dict get $sized q1_nx], VCE [format %g [dict get $design q1_vce_v]] V." \
         "NFmin at $column GHz is least, [format %.3f [dict get $quiet nfmin${column}_db]] dB, at [dict get $quiet density_ma_um2] mA/um2." \
         "fT peaks, [dict get $fastest ft_ghz] GHz, at [dict get $fastest density_ma_um2] mA/um2." \
-        "Candidates lie between the two and spend [format %.0f [expr {$yucla::size::budget_fill * 100}]] to 100 % of the [dict get $design supply_budget_ma] mA budget." ""
+        "Candidates lie between the two and spend [format %.0f [expr {$yucla::size::budget_fill * 100}]] to 100 % of the [format %g [dict get $design supply_budget_ma]] mA budget." ""
 
     # step 2
     set listed [dict get $result listed]
     lappend lines "== Step 2: emitter count and degeneration" \
-        "L3 sets Re Zin at fC = [format %.2f [expr {[dict get $context fc] / 1e9}]] GHz to $z0 ohm, or sits at the smallest spiral, [format %.2f [expr {[dict get $context l3_least] * 1e12}]] pH." \
-        "Candidates in order of NF at $f_high GHz with the stage conjugate matched:" \
+        "L3 sets Re Zin at fC = [format %.2f [expr {[dict get $context fc] / 1e9}]] GHz to [format %g $z0] ohm, or sits at the smallest spiral, [format %.2f [expr {[dict get $context l3_least] * 1e12}]] pH." \
+        "Candidates in order of NF at [format %g $f_high] GHz with the stage conjugate matched:" \
         "nx density_ma_um2 ic_ma l3_ph req_ohm nf_db"
     foreach candidate [dict get $listed found] {
         set mark [expr {[dict get $candidate nx] == [dict get $sized q1_nx] && abs([dict get $candidate density] - [dict get $sized q1_density]) < 1e-3 ? " chosen" : ""}]
@@ -864,7 +864,7 @@ proc yucla::size::report {result command} {
     lassign [yucla::matching::window $z0 -10] w10low w10high
     lassign [dict get $context window] wlow whigh
     lappend lines "== Step 4: S11 window" \
-        "With Z0 = $z0 ohm a real Zin keeps |S11| below -10 dB from [f3 $w10low] to [f3 $w10high] ohm, and below [dict get $design s11_max_db] dB from [f3 $wlow] to [f3 $whigh] ohm." ""
+        "With Z0 = [format %g $z0] ohm a real Zin keeps |S11| below -10 dB from [f3 $w10low] to [f3 $w10high] ohm, and below [format %g [dict get $design s11_max_db]] dB from [f3 $wlow] to [f3 $whigh] ohm." ""
 
     # step 5
     set tanks [dict get $best tanks]
@@ -873,7 +873,7 @@ proc yucla::size::report {result command} {
         "Series tank: the stage's reactance over the band fits [format %.2f [expr {[dict get $tanks ceff] * 1e15}]] fF with [format %.2f [expr {[dict get $tanks leff] * 1e12}]] pH, so L2 = [format %.1f [expr {[dict get $tanks l2] * 1e12}]] pH and Z2 = [format %.2f [dict get $tanks z2]] ohm." \
         "Shunt tank: Z1 = [format %.2f [dict get $tanks z1]] ohm gives the least worst |Gamma| of the ideal tanks on the stage, [format %.4f [dict get $tanks gamma]]." \
         "Ideal network: fL [format %.3f [expr {[dict get $ideal fl] / 1e9}]] GHz at [format %.2f [dict get $ideal rl]] ohm, fC [format %.3f [expr {[dict get $ideal fc] / 1e9}]] GHz at [format %.2f [dict get $ideal rc]] ohm, fH [format %.3f [expr {[dict get $ideal fh] / 1e9}]] GHz at [format %.2f [dict get $ideal rh]] ohm." \
-        "Real network at tt, crossings of the LNA's Zin from [expr {int(ceil([dict get $design band_low_ghz] / 2.0))}] to [expr {2 * [dict get $design band_high_ghz]}] GHz (1 GHz steps, placed by interpolation):"
+        "Real network at tt, crossings of the LNA's Zin from [expr {int(ceil([dict get $design band_low_ghz] / 2.0))}] to [format %g [expr {2 * [dict get $design band_high_ghz]}]] GHz (1 GHz steps, placed by interpolation):"
     foreach crossing [real_crossings $context $sized 1] {
         lassign $crossing f r
         lappend lines [format "  %.3f GHz at %.2f ohm" [expr {$f / 1e9}] $r]
@@ -884,7 +884,7 @@ proc yucla::size::report {result command} {
     set drain [expr {[dict get $model1 cmu] + [dict get $model_tt l4 c_ox] / 2.0}]
     lappend lines "== Step 6: load" \
         "L4 [format %.1f [dict get $sized l4_ph]] pH with RD [dict get $sized rd_ohm] ohm, COUT side [dict get $sized cout_side] um ([format %.1f [expr {[yucla::passive::mim [dict get $sized cout_side]] * 1e15}]] fF), RSH [dict get $sized rsh_ohm] ohm at RFOUT." \
-        "The four values give the greatest least S21 over the band at tt with mu held at [dict get $design mu_min] + 0.02 and the wiring estimates times [dict get $design wiring_factor]." ""
+        "The four values give the greatest least S21 over the band at tt with mu held at [format %g [dict get $design mu_min]] + 0.02 and the wiring estimates times [format %g [dict get $design wiring_factor]]." ""
 
     # step 7
     lappend lines "== Step 7: spirals and capacitors" "name l_ph w_um s_um d_um nr outer_um q_at_fc"
@@ -899,13 +899,13 @@ proc yucla::size::report {result command} {
     foreach name {c1 cin cout} {
         lappend lines [format "%s %s %.2f" $name [dict get $sized ${name}_side] [expr {[yucla::passive::mim [dict get $sized ${name}_side]] * 1e15}]]
     }
-    lappend lines [format "vb2_cap %s %.2f" [dict get $sized vb2_cap_w] [expr {[yucla::passive::mim [dict get $sized vb2_cap_w]] * 1e15}]] \
+    lappend lines [format "vb2_cap %g %.2f" [dict get $sized vb2_cap_w] [expr {[yucla::passive::mim [dict get $sized vb2_cap_w]] * 1e15}]] \
         [format "vb1_decouple %d x %s %.2f" [dict get $sized vb1_decouple_count] [dict get $sized vb1_decouple_side] \
             [expr {[dict get $sized vb1_decouple_count] * [yucla::passive::mim [dict get $sized vb1_decouple_side]] * 1e15}]] \
         [format "vcc_decouple %d x %s %.2f" [dict get $sized vcc_decouple_count] [dict get $sized vcc_decouple_side] \
             [expr {[dict get $sized vcc_decouple_count] * [yucla::passive::mim [dict get $sized vcc_decouple_side]] * 1e15}]] \
-        "VB2 divider: [dict get $sized vb2_top_ohm] ohm over [dict get $sized vb2_bottom_ohm] ohm in rppd of [dict get $sized vb2_top_w] um for [dict get $sized vb2_v] V, gated by an sg13_hv_nmos of [dict get $sized vb2_switch_w] um in [dict get $sized vb2_switch_ng] fingers." \
-        "RD and RSH: rppd of [dict get $sized rd_w] um, [dict get $sized rd_l] and [dict get $sized rsh_l] um long." \
+        "VB2 divider: [dict get $sized vb2_top_ohm] ohm over [dict get $sized vb2_bottom_ohm] ohm in rppd of [format %g [dict get $sized vb2_top_w]] um for [dict get $sized vb2_v] V, gated by an sg13_hv_nmos of [format %g [dict get $sized vb2_switch_w]] um in [dict get $sized vb2_switch_ng] fingers." \
+        "RD and RSH: rppd of [format %g [dict get $sized rd_w]] um, [dict get $sized rd_l] and [dict get $sized rsh_l] um long." \
         "Fixed capacitance on RFIN: pad [dict get $sized pad_ff] fF, feed [dict get $sized feed_in_ff] fF, CIN plate [dict get $sized cin_plate_ff] fF, [dict get $sized rfin_fixed_ff] fF in all." \
         "Fixed capacitance on RFOUT: pad [dict get $sized pad_ff] fF, feed [dict get $sized feed_out_ff] fF, COUT plate [dict get $sized cout_plate_ff] fF, [dict get $sized rfout_fixed_ff] fF in all." ""
 
@@ -913,7 +913,7 @@ proc yucla::size::report {result command} {
     set measured [dict get $result measured]
     set source [expr {$measured eq "" ? "the tables (quick model)" : "ngspice runs of Q1 and Q2 at their operating points"}]
     lappend lines "== Step 8: evaluation at the corners" \
-        "Devices from $source. S11, S21 and NF from [dict get $design band_low_ghz] to [dict get $design band_high_ghz] GHz, the worse of the wiring estimates once and none, mu from [dict get $design mu_low_ghz] to [dict get $design mu_high_ghz] GHz with them times [dict get $design wiring_factor]." \
+        "Devices from $source. S11, S21 and NF from [format %g [dict get $design band_low_ghz]] to [format %g [dict get $design band_high_ghz]] GHz, the worse of the wiring estimates once and none, mu from [format %g [dict get $design mu_low_ghz]] to [format %g [dict get $design mu_high_ghz]] GHz with them times [format %g [dict get $design wiring_factor]]." \
         "corner s11_max_db s21_min_db nf_max_db mu_min icc_ma tj_q1_c tj_q2_c vce_q1_v vce_q2_v"
     set judged [dict get $result judged]
     set misses [dict get $judged misses]
@@ -945,8 +945,8 @@ proc yucla::size::report {result command} {
         foreach miss $misses {
             lassign $miss name corner value - target
             switch -- $name {
-                icc { lappend lines [format "Supply target %s mA missed at %s: %.3f mA" $target $corner $value] }
-                tj1 - tj2 { lappend lines [format "Junction temperature of Q%s above %s C at %s: %.1f C" [string index $name end] $target $corner $value] }
+                icc { lappend lines [format "Supply target %g mA missed at %s: %.3f mA" $target $corner $value] }
+                tj1 - tj2 { lappend lines [format "Junction temperature of Q%s above %g C at %s: %.1f C" [string index $name end] $target $corner $value] }
                 default { lappend lines [describe_miss $miss] }
             }
         }

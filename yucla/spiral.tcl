@@ -183,19 +183,19 @@ proc yucla::spiral::model {w s d nr {cpara 1.0} {temp 27} {feed 0}} {
     set excess_low [expr {[skin $model $fit_low] - $r1}]
     set excess_high [expr {[skin $model $fit_high] - $r1}]
     if {$excess_low <= 0 || $excess_high <= $excess_low} {
-        error "yucla: no skin-effect ladder fits the spiral w $w um (no rise of resistance from 10 to 60 GHz)"
+        error "yucla: no skin-effect ladder fits the spiral w [format %g $w] um (no rise of resistance from 10 to 60 GHz)"
     }
     set slope [expr {(1.0 / $excess_low - 1.0 / $excess_high) / (1.0 / $low ** 2 - 1.0 / $high ** 2)}]
     set intercept [expr {1.0 / $excess_low - $slope / $low ** 2}]
     if {$intercept <= 0} {
-        error "yucla: no skin-effect ladder fits the spiral w $w um (the resistance rises too steeply from 10 to 60 GHz)"
+        error "yucla: no skin-effect ladder fits the spiral w [format %g $w] um (the resistance rises too steeply from 10 to 60 GHz)"
     }
     set r2 [expr {1.0 / $intercept}]
     set lx [expr {sqrt($r2 / $slope)}]
     set omega [expr {2.0 * $pi * $fit_inductance}]
     set ls [expr {$l_h - $lx * $r2 ** 2 / ($r2 ** 2 + ($omega * $lx) ** 2)}]
     if {$ls <= 0} {
-        error "yucla: the skin-effect ladder of the spiral w $w um leaves no series inductance"
+        error "yucla: the skin-effect ladder of the spiral w [format %g $w] um leaves no series inductance"
     }
     dict set model r1 $r1
     dict set model r2 $r2
@@ -369,15 +369,18 @@ proc yucla::spiral::main {arguments} {
         puts stderr "yucla: spiral takes no argument '[lindex $arguments 0]'"
         return 2
     }
-    set inductance [dict get $parsed l]
-    if {![string is double -strict $inductance] || $inductance <= 0} {
-        puts stderr "yucla: spiral wants -l with an inductance in H, not '$inductance'"
+    set inductance [yucla::kit::real [dict get $parsed l]]
+    if {$inductance eq "" || $inductance <= 0} {
+        puts stderr "yucla: spiral wants -l with an inductance in H, not '[dict get $parsed l]'"
         return 2
     }
-    set frequency [dict get $parsed f]
-    if {$frequency ne "" && (![string is double -strict $frequency] || $frequency <= 0)} {
-        puts stderr "yucla: spiral wants -f with a frequency in Hz, not '$frequency'"
-        return 2
+    set frequency ""
+    if {[dict get $parsed f] ne ""} {
+        set frequency [yucla::kit::real [dict get $parsed f]]
+        if {$frequency eq "" || $frequency <= 0} {
+            puts stderr "yucla: spiral wants -f with a frequency in Hz, not '[dict get $parsed f]'"
+            return 2
+        }
     }
 
     if {[catch {

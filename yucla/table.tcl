@@ -1,6 +1,6 @@
 namespace eval yucla::table {}
 
-# Reads a characterisation table into a dict with its columns and rows (each row a dict)
+# Reads a characterisation table into a dict with its columns and rows (each row a dict of doubles)
 proc yucla::table::read {path} {
     if {[catch {open $path r} channel]} {
         error "yucla: cannot read the table $path"
@@ -25,10 +25,11 @@ proc yucla::table::read {path} {
         }
         set row {}
         foreach column $columns value $line {
-            if {![string is double -strict $value]} {
+            set read [yucla::kit::real $value]
+            if {$read eq ""} {
                 error "yucla: $path:$number: $column is '$value', not a number"
             }
-            dict set row $column $value
+            dict set row $column $read
         }
         lappend rows $row
     }
