@@ -88,18 +88,6 @@ proc yucla::device::correlation {noise y} {
     yucla::network::chain_to_admittance $ca $y
 }
 
-# A device at one frequency for the network: Y and its noise correlation
-proc yucla::device::quick {row re f {noisy 1}} {
-    set model [hybrid $row $re]
-    set y [hybrid_y $model $f]
-    if {$noisy} {
-        set cy [correlation [table_noise $row $f] $y]
-    } else {
-        set cy [list {{0.0 0.0} {0.0 0.0}} {{0.0 0.0} {0.0 0.0}}]
-    }
-    list $y $cy
-}
-
 # Measured device data: Y and noise parameters on a frequency grid, from the print tables of a deck
 proc yucla::device::from_vectors {vectors kelvin} {
     set points {}

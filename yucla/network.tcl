@@ -1,10 +1,7 @@
-package require math::complexnumbers
-
 namespace eval yucla::network {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
     namespace export cadd csub cmul cdiv cconj cabs cscale cinv
-    namespace import ::math::complexnumbers::complex ::math::complexnumbers::real ::math::complexnumbers::imag
 }
 
 # complex helpers on {re im} lists
@@ -42,9 +39,6 @@ proc yucla::network::cinv {a} {
 }
 
 # admittances of the lumped elements
-proc yucla::network::capacitor {c f} {
-    list 0.0 [expr {2.0 * acos(-1.0) * $f * $c}]
-}
 proc yucla::network::inductor {l f {r 0.0}} {
     cinv [list $r [expr {2.0 * acos(-1.0) * $f * $l}]]
 }
@@ -53,9 +47,6 @@ proc yucla::network::conductance {r} {
 }
 
 # 2 x 2 complex matrices as {{a b} {c d}}
-proc yucla::network::m2 {m i j} {
-    lindex $m $i $j
-}
 proc yucla::network::m2mul {a b} {
     set result {}
     foreach i {0 1} {
@@ -108,13 +99,6 @@ proc yucla::network::noise_parameters {ca kelvin} {
     dict create fmin $fmin rn [expr {$c11 / $k4}] yopt [list $gopt $bopt]
 }
 
-# Noise factor of a two-port with chain correlation ca for a source admittance ys
-proc yucla::network::noise_factor {ca ys kelvin} {
-    set p [noise_parameters $ca $kelvin]
-    set delta [csub $ys [dict get $p yopt]]
-    expr {[dict get $p fmin] + [dict get $p rn] / [lindex $ys 0] * ([lindex $delta 0] ** 2 + [lindex $delta 1] ** 2)}
-}
-
 # Changes of representation for the correlation matrices (Hillbrand and Russer)
 proc yucla::network::chain_to_admittance {ca y} {
     set t [list [list [cscale [lindex $y 0 0] -1.0] {1.0 0.0}] [list [cscale [lindex $y 1 0] -1.0] {0.0 0.0}]]
@@ -133,22 +117,6 @@ proc yucla::network::impedance_to_chain {cz z} {
     set z21 [lindex $z 1 0]
     set t [list [list {1.0 0.0} [cscale [cdiv [lindex $z 0 0] $z21] -1.0]] [list {0.0 0.0} [cscale [cinv $z21] -1.0]]]
     congruence $t $cz
-}
-
-# S from the impedance matrix of a two-port, for a real reference z0
-proc yucla::network::z_to_s {z z0} {
-    set unit [list [list {1.0 0.0} {0.0 0.0}] [list {0.0 0.0} {1.0 0.0}]]
-    set zn {}
-    foreach row $z {
-        set scaled {}
-        foreach value $row {
-            lappend scaled [cscale $value [expr {1.0 / $z0}]]
-        }
-        lappend zn $scaled
-    }
-    set minus [list [list [csub [lindex $zn 0 0] {1.0 0.0}] [lindex $zn 0 1]] [list [lindex $zn 1 0] [csub [lindex $zn 1 1] {1.0 0.0}]]]
-    set plus [list [list [cadd [lindex $zn 0 0] {1.0 0.0}] [lindex $zn 0 1]] [list [lindex $zn 1 0] [cadd [lindex $zn 1 1] {1.0 0.0}]]]
-    m2mul $minus [m2inverse $plus]
 }
 
 # Edwards-Sinsky stability factor

@@ -6,12 +6,6 @@ namespace eval yucla::size {
     variable emitter_area 0.063
     variable candidates_max 3
     variable budget_fill 0.8
-    variable log {}
-}
-
-proc yucla::size::note {text} {
-    variable log
-    lappend log $text
 }
 
 proc yucla::size::pi2 {} {
@@ -509,17 +503,6 @@ proc yucla::size::measure {context sized {trim 1}} {
         dict set measured $corner ib1 [expr {$ib1 * [dict get $context bias $corner]}]
     }
     return $measured
-}
-
-proc yucla::size::measured_models {context sized measured} {
-    set models {}
-    foreach corner [dict keys [dict get $context corners]] {
-        set devices [dict create q1 [list yucla::device::measured [dict get $measured $corner q1]] \
-            q2 [list yucla::device::measured [dict get $measured $corner q2]] qr_current [dict get $measured $corner ib1]]
-        dict set models $corner [yucla::lna::corner_model $sized [dict get $context design] $corner \
-            [dict get $context corners $corner] [dict get $context passives $corner] $devices]
-    }
-    return $models
 }
 
 proc yucla::size::context {option} {
