@@ -10,7 +10,7 @@ proc yucla::device::hybrid {row re} {
     set gm [expr {[dict get $row gm_ms] * 1e-3}]
     set factor [expr {1.0 - $gm * $re}]
     if {$factor <= 0.05} {
-        error "yucla: RE of $re ohm leaves no intrinsic gm for a terminal gm of [dict get $row gm_ms] mS"
+        error "yucla: RE of $re ohm leaves no intrinsic gm for a terminal gm of [format %g [dict get $row gm_ms]] mS"
     }
     set intrinsic [expr {$gm / $factor}]
     dict create gm $intrinsic \

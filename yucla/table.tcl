@@ -48,7 +48,7 @@ proc yucla::table::series {table nx vce} {
         }
     }
     if {[llength $picked] == 0} {
-        error "yucla: the table has no series at Nx=$nx VCE=$vce"
+        error "yucla: the table has no series at Nx=[format %g $nx] VCE=[format %g $vce]"
     }
     set keyed {}
     foreach row $picked {
@@ -90,7 +90,7 @@ proc yucla::table::at {rows density column} {
     set low [dict get [lindex $rows 0] density_ma_um2]
     set high [dict get [lindex $rows end] density_ma_um2]
     if {$density < $low || $density > $high} {
-        error "yucla: density $density mA/um2 lies outside the characterised range $low to $high mA/um2"
+        error "yucla: density [format %g $density] mA/um2 lies outside the characterised range [format %g $low] to [format %g $high] mA/um2"
     }
     foreach below [lrange $rows 0 end-1] above [lrange $rows 1 end] {
         set d1 [dict get $below density_ma_um2]
