@@ -27,16 +27,7 @@ proc yucla::design::read {path} {
         if {$key ni $keys} {
             error "yucla: $path:$number: unknown key $key"
         }
-        if {$key in $counts} {
-            set read [yucla::kit::whole $value]
-            set kind "a whole number"
-        } else {
-            set read [yucla::kit::real $value]
-            set kind "a number"
-        }
-        if {$read eq ""} {
-            error "yucla: $path:$number: $key is '$value', not $kind"
-        }
+        set read [yucla::kit::setting $path:$number $key $value $counts]
         if {[dict exists $design $key]} {
             error "yucla: $path:$number: $key is set twice"
         }

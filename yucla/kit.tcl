@@ -201,6 +201,22 @@ proc yucla::kit::whole {text} {
     return $value
 }
 
+# A value of a `set key value` file, as an integer for the keys in counts and as a double for any
+# other key. where names the file and line in the error.
+proc yucla::kit::setting {where key value counts} {
+    if {$key in $counts} {
+        set read [whole $value]
+        set kind "a whole number"
+    } else {
+        set read [real $value]
+        set kind "a number"
+    }
+    if {$read eq ""} {
+        error "yucla: $where: $key is '$value', not $kind"
+    }
+    return $read
+}
+
 # The lines of a text file that are neither blank nor comments, each as {number text}. unreadable
 # is the error when the file cannot be opened.
 proc yucla::kit::content_lines {path unreadable} {

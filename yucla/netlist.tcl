@@ -12,17 +12,7 @@ proc yucla::netlist::read_sized {path} {
         if {![regexp {^set\s+([a-z0-9_]+)\s+(\S+)$} $text -> key value]} {
             error "yucla: $path:$number: cannot read '$text'"
         }
-        if {$key in $counts} {
-            set read [yucla::kit::whole $value]
-            set kind "a whole number"
-        } else {
-            set read [yucla::kit::real $value]
-            set kind "a number"
-        }
-        if {$read eq ""} {
-            error "yucla: $path:$number: $key is '$value', not $kind"
-        }
-        dict set sized $key $read
+        dict set sized $key [yucla::kit::setting $path:$number $key $value $counts]
     }
     foreach key {q1_nx q2_nx qr_nx ib1_ua l1_w l2_w l3_w l4_w c1_side cin_side cout_side rd_l rsh_l vb2_top_l vb2_bottom_l
                  vb2_switch_w vb2_switch_ng vb1_decouple_count vcc_decouple_count rfin_fixed_ff rfout_fixed_ff} {
