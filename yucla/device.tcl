@@ -10,7 +10,7 @@ proc yucla::device::hybrid {row re} {
     set gm [expr {[dict get $row gm_ms] * 1e-3}]
     set factor [expr {1.0 - $gm * $re}]
     if {$factor <= 0.05} {
-        error "yucla: RE of $re ohm leaves no intrinsic gm for a terminal gm of [dict get $row gm_ms] mS"
+        error "yucla: RE of $re ohm leaves no intrinsic gm for a terminal gm of [format %g [dict get $row gm_ms]] mS"
     }
     set intrinsic [expr {$gm / $factor}]
     dict create gm $intrinsic \
@@ -86,18 +86,6 @@ proc yucla::device::lagrange {xs ys x} {
 proc yucla::device::correlation {noise y} {
     set ca [yucla::network::chain_noise [dict get $noise fmin] [dict get $noise rn] [dict get $noise yopt] [dict get $noise kelvin]]
     yucla::network::chain_to_admittance $ca $y
-}
-
-# A device at one frequency for the network: Y and its noise correlation
-proc yucla::device::quick {row re f {noisy 1}} {
-    set model [hybrid $row $re]
-    set y [hybrid_y $model $f]
-    if {$noisy} {
-        set cy [correlation [table_noise $row $f] $y]
-    } else {
-        set cy [list {{0.0 0.0} {0.0 0.0}} {{0.0 0.0} {0.0 0.0}}]
-    }
-    list $y $cy
 }
 
 # Measured device data: Y and noise parameters on a frequency grid, from the print tables of a deck

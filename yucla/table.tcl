@@ -1,6 +1,6 @@
 namespace eval yucla::table {}
 
-# Reads a characterisation table into a dict with its columns and rows (each row a dict)
+# Reads a characterisation table into a dict with its columns and rows (each row a dict of doubles)
 proc yucla::table::read {path} {
     if {[catch {open $path r} channel]} {
         error "yucla: cannot read the table $path"
@@ -25,10 +25,11 @@ proc yucla::table::read {path} {
         }
         set row {}
         foreach column $columns value $line {
-            if {![string is double -strict $value]} {
+            set read [yucla::kit::real $value]
+            if {$read eq ""} {
                 error "yucla: $path:$number: $column is '$value', not a number"
             }
-            dict set row $column $value
+            dict set row $column $read
         }
         lappend rows $row
     }
@@ -47,7 +48,7 @@ proc yucla::table::series {table nx vce} {
         }
     }
     if {[llength $picked] == 0} {
-        error "yucla: the table has no series at Nx=$nx VCE=$vce"
+        error "yucla: the table has no series at Nx=[format %g $nx] VCE=[format %g $vce]"
     }
     set keyed {}
     foreach row $picked {
@@ -89,7 +90,7 @@ proc yucla::table::at {rows density column} {
     set low [dict get [lindex $rows 0] density_ma_um2]
     set high [dict get [lindex $rows end] density_ma_um2]
     if {$density < $low || $density > $high} {
-        error "yucla: density $density mA/um2 lies outside the characterised range $low to $high mA/um2"
+        error "yucla: density [format %g $density] mA/um2 lies outside the characterised range [format %g $low] to [format %g $high] mA/um2"
     }
     foreach below [lrange $rows 0 end-1] above [lrange $rows 1 end] {
         set d1 [dict get $below density_ma_um2]
