@@ -34,7 +34,7 @@ done; \
 exit $$status
 endef
 
-.PHONY: all test unit signoff characterise size agree klvs klvs-pair clean
+.PHONY: all test unit signoff datasheet characterise size agree klvs klvs-pair clean
 .DELETE_ON_ERROR:
 
 LEAVES = spiral_l1 spiral_l2 spiral_l3 spiral_l4 mim_c1 mim_cin mim_cout mim_decouple output_load pads vb2_bias
@@ -92,6 +92,14 @@ unit: all
 signoff: all
 	signoff run signoff/lna.toml
 	signoff run signoff/bias.toml
+
+# the datasheets' figure tables, from the last signoff run of each block, which make does not repeat
+DATASHEETS = bias
+
+datasheet:
+	for block in $(DATASHEETS); do \
+	    tclsh doc/figures.tcl $$block doc/$${block}_figures.rst || exit 1; \
+	done
 
 # the committed transistor tables, from the kit's models at each corner
 characterise:

@@ -59,33 +59,11 @@ The mirror devices are sized for the mismatch budget of the design review (secon
 Figures
 -------
 
-The benches ``benches/bias_enable.spice`` and ``benches/bias_mc.spice`` load the cell with QR (npn13G2, Nx = 1) and the 10 pF of VB1 decoupling, as the LNA does. The enable bench steps EN high at 10 ns and measures settle_ns as the last time the current into QR leaves the band of 5 % around its final value (the mean from 900 ns to 1 us), from EN's 50 % point. Its pdown_ua is the VDD12 current with EN low. The figures below come from ``signoff run signoff/bias.toml``, which runs both benches on the netlist that it extracts from ``build/gds/mirror.gds`` (631.6 fF of wiring), and which ends in SIGNOFF PASS.
+The benches ``benches/bias_enable.spice`` and ``benches/bias_mc.spice`` load the cell with QR (npn13G2, Nx = 1) and the 10 pF of VB1 decoupling, as the LNA does. The enable bench steps EN high at 10 ns and measures settle_ns as the last time the current into QR leaves the band of 5 % around its final value (the mean from 900 ns to 1 us), from EN's 50 % point. Its pdown_ua is the VDD12 current with EN low. The cell has no VCC pin, so the power-down figure counts VDD12 alone, and the current into the EN input is not counted. Signoff runs both benches on the netlist that it extracts from ``build/gds/mirror.gds``. ``make datasheet`` writes the tables below with ``doc/figures.tcl`` from the report and the figures of the last ``signoff run signoff/bias.toml``. IB1 at the corners is the enable bench's final value, and the figures under mismatch come from the 40 samples of the mc bench.
 
-.. list-table::
-   :header-rows: 1
+.. include:: bias_figures.rst
 
-   * - corner
-     - IB1 (uA)
-     - against tt
-     - settle (ns)
-     - power-down (uA)
-   * - tt
-     - 771.5
-     - 0
-     - 62.4
-     - 0.021
-   * - slow_hot
-     - 736.6
-     - -4.5 %
-     - 83.2
-     - 0.067
-   * - fast_cold
-     - 814.6
-     - +5.6 %
-     - 47.7
-     - 0.003
-
-Over 40 mismatch samples at tt (signoff's seeds) IB1 has a sigma/mean of 1.71 %, from 741.3 to 798.6 uA. On the schematic (``signoff sim signoff/bias.toml enable --schematic``) the cell settles in 39.7, 47.5 and 33.5 ns, so the wiring of the layout adds up to 36 ns at slow_hot, where 100 ns is the limit.
+On the schematic (``signoff sim signoff/bias.toml enable --schematic``) the cell settles in 39.7, 47.5 and 33.5 ns at tt, slow_hot and fast_cold, so the rest of the settling time in the table comes from the wiring of the layout.
 
 The bench's settling measurement is held to a hand calculation in ``tests/settle.test``. An RC step of 10 ns reads 29.96 ns, tau ln 20, and a current that enters the band, leaves it and comes back reads the last return (50.25 ns), not the first entry.
 
