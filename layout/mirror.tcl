@@ -7,7 +7,8 @@ load $cell
 
 # Every device sits in a row. Source and drain strips run down on Metal2 to Metal3 tracks in the
 # channel below the row, gates run up to tracks in the channel above, and a net that has tracks
-# in more than one channel is joined by a Metal4 spine right of the rows.
+# in more than one channel is joined by a Metal4 spine. The logic rows are ordered so that the
+# tracks of EN, ENB and KICK meet as seldom as possible.
 
 proc snap {value} {
     expr {round($value * 200.0) / 200.0}
@@ -34,18 +35,19 @@ set rows {
         MNCAS4 sg13_lv_nmos 10 1 2 OGATE CASC NTAIL
     }
     nmos_logic {
-        MINVN sg13_lv_nmos 0.5 0.13 1 ENB EN GND
         MSTARTOFF sg13_lv_nmos 0.15 0.13 1 KICK ENB GND
         MSENSE sg13_lv_nmos 2 1 1 KICK VREF GND
-        MKICK sg13_lv_nmos 1 0.5 1 VDD12 KICK CASC
+        MINVN sg13_lv_nmos 0.5 0.13 1 ENB EN GND
+        MKICK sg13_lv_nmos 0.5 0.5 1 VDD12 KICK CASC
         MOFFC sg13_lv_nmos 0.5 0.13 1 CASC ENB GND
         MOFFB sg13_lv_nmos 1 0.13 1 IB1 ENB GND
     }
     pmos_logic {
-        MINVP sg13_lv_pmos 1 0.13 1 ENB EN VDD12
-        MSTART sg13_lv_pmos 0.15 2 1 KICK ENB VDD12
+        MSTART sg13_lv_pmos 0.15 1 1 KICK ENB VDD12
         MOFFP sg13_lv_pmos 0.3 0.13 1 PGATE EN VDD12
         MOFFO sg13_lv_pmos 1 0.13 1 OGATE EN VDD12
+        MINVP sg13_lv_pmos 1 0.13 1 ENB EN VDD12
+        MKICKCAP sg13_lv_pmos 2 1 1 VDD12 KICK VDD12
     }
     pmos_loop {
         MPDUM1 sg13_lv_pmos 10 1 1 VDD12 VDD12 VDD12
@@ -141,8 +143,19 @@ proc wire {layer x1 y1 x2 y2} {
         [snap [expr {max($x1, $x2)}]] [snap [expr {max($y1, $y2)}]]
 }
 
-# Metal3 tracks of each net, by height
+# Metal3 tracks of each net, by height, and the stubs that land on each track
 set tracks [dict create]
+set landings [dict create]
+set shields [dict create]
+
+# The enable edges couple into any track beside them, so these nets never share an edge with
+# each other in a channel. A quiet track goes between them.
+set shielded {EN ENB KICK}
+
+proc land {net x track_y} {
+    via_at via2 $x $track_y
+    dict lappend ::landings "$net $track_y" $x
+}
 
 # one row of devices, left to right, returning its extent
 proc place_row {name devices y_origin} {
@@ -183,25 +196,29 @@ proc row_nets {devices} {
     list $gates $strips
 }
 
-proc channel {lower upper y} {
+proc channel {lower upper y quiet} {
     set y [expr {$y + 0.8}]
-    set lower_y [dict create]
-    foreach net $lower {
-        dict set lower_y $net [snap $y]
-        dict lappend ::tracks $net [snap $y]
-        set y [expr {$y + $::track_pitch}]
+    set heights [dict create lower {} upper {}]
+    set previous ""
+    foreach half {lower upper} {
+        foreach net [set $half] {
+            if {$previous ne "" && [lindex $previous 0] ne $net
+                    && [lindex $previous 0] in $::shielded && $net in $::shielded} {
+                dict lappend ::tracks $quiet [snap $y]
+                dict set ::shields "$quiet [snap $y]" [list $previous "$net [snap [expr {$y + $::track_pitch}]]"]
+                set y [expr {$y + $::track_pitch}]
+            }
+            dict set heights $half $net [snap $y]
+            dict lappend ::tracks $net [snap $y]
+            set previous "$net [snap $y]"
+            set y [expr {$y + $::track_pitch}]
+        }
     }
-    set upper_y [dict create]
-    foreach net $upper {
-        dict set upper_y $net [snap $y]
-        dict lappend ::tracks $net [snap $y]
-        set y [expr {$y + $::track_pitch}]
-    }
-    list $lower_y $upper_y [expr {$y + 0.2}]
+    list [dict get $heights lower] [dict get $heights upper] [expr {$y + 0.2}]
 }
 
 # reference resistors at the bottom, with VREF and GND in channel 0 below
-lassign [channel {} {VREF GND} 0] - below_resistors y
+lassign [channel {} {VREF GND} 0 GND] - below_resistors y
 set resistor_y [expr {$y + 1.0}]
 set x $row_start
 set resistor_boxes [dict create]
@@ -224,7 +241,7 @@ set tie_x [expr {([lindex [dict get $resistor_boxes RDUM1 ring] 2] + [lindex [di
 set ground_y [dict get $below_resistors GND]
 wire metal2 [expr {$tie_x - 0.15}] [expr {$ground_y - 0.2}] [expr {$tie_x + 0.15}] [expr {$ring_y + 0.6}]
 via_at via1 $tie_x [expr {$ring_y + 0.5}]
-via_at via2 $tie_x $ground_y
+land GND $tie_x $ground_y
 
 # series jumpers across the heads, high heads of RREF1 and RREF2, low of RREF2 and RREF3,
 # high of RREF3 and RREF4
@@ -242,7 +259,7 @@ foreach {instance low high} $resistors {
     if {$low in {VREF GND}} {
         set track_y [dict get $below_resistors $low]
         wire metal2 [expr {$head_x - 0.1}] [expr {$track_y - 0.2}] [expr {$head_x + 0.1}] $y2
-        via_at via2 $head_x $track_y
+        land $low $head_x $track_y
     }
     if {$high eq "GND"} {
         lassign [dict get $resistor_boxes $instance high] x1 y1 x2 y2
@@ -259,7 +276,7 @@ foreach {name devices_of_row} $rows {
     lassign [row_nets $devices_of_row] gates strips
     set tap_net [expr {[string match pmos* $name] ? "VDD12" : "GND"}]
     if {$tap_net ni $strips} {lappend strips $tap_net}
-    lassign [channel $previous_gates $strips $previous_top] lower_y upper_y y
+    lassign [channel $previous_gates $strips $previous_top $tap_net] lower_y upper_y y
     set tap_y [expr {$y + 0.6}]
     set lowest 0
     foreach {instance generator w l nf drain gate source} $devices_of_row {
@@ -274,7 +291,7 @@ foreach {name devices_of_row} $rows {
         lassign $stub net x y_from
         set track_y [dict get $lower_y $net]
         wire metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$track_y + 0.2}]
-        via_at via2 $x $track_y
+        land $net $x $track_y
     }
 
     # tap strip under the row, tied to its track at the left end
@@ -291,7 +308,7 @@ foreach {name devices_of_row} $rows {
     set track_y [dict get $upper_y $tap_net]
     via_at via1 $tie_x $middle
     wire metal2 [expr {$tie_x - 0.15}] [expr {$track_y - 0.2}] [expr {$tie_x + 0.15}] [expr {$middle + 0.2}]
-    via_at via2 $tie_x $track_y
+    land $tap_net $tie_x $track_y
 
     # strips down to this channel, gate stubs kept for the next one
     set previous_stubs {}
@@ -302,7 +319,7 @@ foreach {name devices_of_row} $rows {
             set x [expr {$centre + [strip_x $w $l $nf $index]}]
             set track_y [dict get $upper_y $net]
             wire metal2 [expr {$x - 0.1}] [expr {$track_y - 0.2}] [expr {$x + 0.1}] [expr {$y0 - $w / 2.0}]
-            via_at via2 $x $track_y
+            land $net $x $track_y
             # pads of fingers up to 0.3 um are under the Metal1 area rule
             if {$w < 0.4} {
                 wire metal1 [expr {$x - 0.15}] [expr {$y0 - 0.45}] [expr {$x + 0.15}] [expr {$y0 - 0.1}]
@@ -320,12 +337,12 @@ foreach {name devices_of_row} $rows {
 }
 
 # last channel above the output mirror
-lassign [channel $previous_gates {} $previous_top] lower_y - cell_top
+lassign [channel $previous_gates {} $previous_top VDD12] lower_y - cell_top
 foreach stub $previous_stubs {
     lassign $stub net x y_from
     set track_y [dict get $lower_y $net]
     wire metal2 [expr {$x - 0.1}] $y_from [expr {$x + 0.1}] [expr {$track_y + 0.2}]
-    via_at via2 $x $track_y
+    land $net $x $track_y
 }
 
 # NWell over the PMOS rows and their taps
@@ -338,20 +355,65 @@ dict for {name row} $row_boxes {
 set right [expr {max($right, $resistor_right)}]
 wire nwell [expr {$row_start - 2.2}] $nwell_bottom [expr {$right + 1.0}] $nwell_top
 
-# Metal3 tracks run from the left edge to their net's spine, or to the right edge without one.
+# A net with tracks in more than one channel is joined by a Metal4 spine in the first free
+# column right of its last stub, and the ports have theirs right of everything. Each track runs
+# from its first stub to its spine, or to its last stub without one. A shield track starts where
+# its neighbours start and runs to its port's spine.
 set ports {VDD12 EN IB1 GND}
-set spine_x [expr {$right + 2.0}]
 set spines [dict create]
-dict for {net heights} $tracks {
-    if {[llength $heights] > 1 || $net in $ports} {
-        dict set spines $net $spine_x
-        set spine_x [expr {$spine_x + 1.0}]
+set columns {}
+proc extent {net track_y} {
+    if {[dict exists $::shields "$net $track_y"]} {
+        set left 1e9
+        foreach neighbour [dict get $::shields "$net $track_y"] {
+            set left [expr {min($left, [lindex [extent {*}$neighbour] 0])}]
+        }
+        return [list $left [expr {[dict get $::spines $net] + 0.25}]]
     }
+    set xs [lsort -real [dict get $::landings "$net $track_y"]]
+    set right [expr {[dict exists $::spines $net] ? [dict get $::spines $net] + 0.25 : [lindex $xs end] + 0.3}]
+    list [expr {[lindex $xs 0] - 0.3}] $right
 }
+
 dict for {net heights} $tracks {
-    set end [expr {[dict exists $spines $net] ? [dict get $spines $net] + 0.25 : $right + 0.5}]
+    if {[llength $heights] < 2 || $net in $ports} continue
+    set last -1e9
+    dict for {key xs} $landings {
+        if {[lindex $key 0] eq $net} {
+            set last [expr {max($last, [tcl::mathfunc::max {*}$xs])}]
+        }
+    }
+    set low [expr {[tcl::mathfunc::min {*}$heights] - 1.0}]
+    set high [expr {[tcl::mathfunc::max {*}$heights] + 1.0}]
+    set x [snap [expr {$last + 1.0}]]
+    set moved 1
+    while {$moved} {
+        set moved 0
+        foreach column $columns {
+            lassign $column other other_x other_low other_high
+            set gap [expr {$net in $shielded && $other in $shielded ? 2.0 : 1.0}]
+            if {abs($x - $other_x) < $gap && $low < $other_high && $other_low < $high} {
+                set x [snap [expr {$x + 0.5}]]
+                set moved 1
+            }
+        }
+    }
+    dict set spines $net $x
+    lappend columns [list $net $x $low $high]
+}
+set spine_x [expr {$right + 2.0}]
+foreach column $columns {
+    set spine_x [expr {max($spine_x, [lindex $column 1] + 2.0)}]
+}
+foreach net $ports {
+    dict set spines $net $spine_x
+    set spine_x [expr {$spine_x + 1.0}]
+}
+
+dict for {net heights} $tracks {
     foreach track_y $heights {
-        wire metal3 [expr {$row_start - 1.8}] [expr {$track_y - 0.2}] $end [expr {$track_y + 0.2}]
+        lassign [extent $net $track_y] x1 x2
+        wire metal3 $x1 [expr {$track_y - 0.2}] $x2 [expr {$track_y + 0.2}]
         if {[dict exists $spines $net]} {
             via_at via3 [dict get $spines $net] $track_y
         }

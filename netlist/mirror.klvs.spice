@@ -17,10 +17,11 @@ MPLOOP CASC PGATE VDD12 VDD12 sg13_lv_pmos w=10u l=1u
 MPCOPY NGATE PGATE VDD12 VDD12 sg13_lv_pmos w=10u l=1u
 MPDUM1 VDD12 VDD12 VDD12 VDD12 sg13_lv_pmos w=10u l=1u
 MPDUM2 VDD12 VDD12 VDD12 VDD12 sg13_lv_pmos w=10u l=1u
-MSTART KICK ENB VDD12 VDD12 sg13_lv_pmos w=0.15u l=2u
+MSTART KICK ENB VDD12 VDD12 sg13_lv_pmos w=0.15u l=1u
 MSENSE KICK VREF GND GND sg13_lv_nmos w=2u l=1u
-MKICK VDD12 KICK CASC GND sg13_lv_nmos w=1u l=0.5u
+MKICK VDD12 KICK CASC GND sg13_lv_nmos w=0.5u l=0.5u
 MSTARTOFF KICK ENB GND GND sg13_lv_nmos w=0.15u l=0.13u
+MKICKCAP VDD12 KICK VDD12 VDD12 sg13_lv_pmos w=2u l=1u
 MNDIODE NGATE NGATE GND GND sg13_lv_nmos w=5u l=2u
 MNOUT1 NTAIL NGATE GND GND sg13_lv_nmos w=5u l=2u
 MNOUT2 NTAIL NGATE GND GND sg13_lv_nmos w=5u l=2u

@@ -26,11 +26,13 @@ XMPDUM1 VDD12 VDD12 VDD12 VDD12 sg13_lv_pmos w=10u l=1u ng=1
 XMPDUM2 VDD12 VDD12 VDD12 VDD12 sg13_lv_pmos w=10u l=1u ng=1
 
 * start-up
-* MKICK lifts CASC while VREF is low and is cut off by MSENSE once the loop runs.
-XMSTART KICK ENB VDD12 VDD12 sg13_lv_pmos w=0.15u l=2u ng=1
+* MKICK lifts CASC while VREF is low and is cut off by MSENSE once the loop runs. MKICKCAP holds
+* KICK against the fall of ENB, which the gate of MSTART couples into it.
+XMSTART KICK ENB VDD12 VDD12 sg13_lv_pmos w=0.15u l=1u ng=1
 XMSENSE KICK VREF GND GND sg13_lv_nmos w=2u l=1u ng=1
-XMKICK VDD12 KICK CASC GND sg13_lv_nmos w=1u l=0.5u ng=1
+XMKICK VDD12 KICK CASC GND sg13_lv_nmos w=0.5u l=0.5u ng=1
 XMSTARTOFF KICK ENB GND GND sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMKICKCAP VDD12 KICK VDD12 VDD12 sg13_lv_pmos w=2u l=1u ng=1
 
 * NMOS mirror, 1 to 4, with end dummies on the MREF row
 * The cascodes match MFOLLOW in density, so NTAIL sits at VREF, the drain voltage of MNDIODE.
