@@ -10,3 +10,7 @@ build/gds/mirror.gds: layout/mirror.tcl layout/passive_common.tcl layout/drawing
 
 klvs-mirror: build/gds/mirror.gds netlist/mirror.klvs.spice
 	$(call kit_lvs,mirror)
+
+# the stress bench, written from the lv devices of the schematic
+benches/bias_stress.spice: netlist/mirror.spice benches/bias_stress.tcl
+	tclsh benches/bias_stress.tcl
