@@ -45,7 +45,7 @@ Findings of the first review
      - serious
      - VB2 comes from an rppd divider on VCC gated by an hv device, in its own cell vb2_bias. No lv device sees a node above VDD12.
      - the enable bench at each corner and a bias test of the largest voltage across each lv device
-     - ``yucla netlist`` writes the divider in rppd on VCC with an sg13_hv_nmos at its bottom gated by EN, and ``netlist-vb2-switch`` (tests/agree.test) holds it and finds no 1.2 V device in the core. The bias cell (doc/bias.rst) holds no node above VDD12 and passes its own enable bench after extraction at every corner (``signoff run signoff/bias.toml``). The LNA's enable bench and the test of the largest voltage across each lv device are not written yet (``lna:spec:settle``).
+     - ``yucla netlist`` writes the divider in rppd on VCC with an sg13_hv_nmos at its bottom gated by EN, and ``netlist-vb2-switch`` (tests/agree.test) holds it and finds no 1.2 V device in the core. The bias cell (doc/bias.rst) holds no node above VDD12 once settled and passes its own enable bench after extraction at every corner. Its stress bench (``benches/bias_stress.spice``, written from every lv device of the schematic) gives the largest voltage across each lv device during a supply ramp and EN edges of 100 ps and 1 ns, held to 1.32 V at any instant and 1.26 V once settled by the rows ``stress_peak`` and ``stress_settled``, and both hold after extraction at every corner in ``signoff run signoff/bias.toml``. The LNA's enable bench and a stress bench of the whole LNA are not written yet (``lna:spec:settle``).
    * - 6
      - The schematic holds no pads, so it cannot agree with a prediction that includes the 40 fF pad (Gamma moves by 0.13 to 0.21).
      - serious
