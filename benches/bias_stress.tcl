@@ -56,7 +56,6 @@ proc stress::devices {text} {
             error "stress: cannot read the line '$line' of the cell"
         }
         set nets {}
-        set model ""
         foreach field [lrange $fields 1 end] {
             if {[string match *=* $field]} break
             lappend nets $field

@@ -127,6 +127,10 @@ test stress-continuation {a device written over continuation lines is read whole
     stress::devices ".subckt mirror VDD12 EN IB1 GND\nXM1 A B\n+ GND GND sg13_lv_nmos w=1u l=1u\n.ends\n"
 } -result {M1 {A B GND GND}}
 
+test stress-orphan-continuation {a continuation line with no line before it is refused} -body {
+    stress::devices "+ A B GND GND sg13_lv_nmos\n.subckt mirror VDD12 EN IB1 GND\n.ends\n"
+} -returnCodes error -result {stress: a continuation line with nothing before it}
+
 test stress-unknown-model {a device that the bench neither covers nor leaves out by name is refused} -body {
     stress::devices ".subckt mirror VDD12 EN IB1 GND\nXM1 A B GND GND sg13_hv_nmos w=1u l=1u\n.ends\n"
 } -returnCodes error -result {stress: XM1 is a 'sg13_hv_nmos', which the stress bench neither covers nor leaves out by name}
