@@ -11,6 +11,10 @@ set layouts {
         ib1         {label IB1 digits 1 against tt}
         settle      {label settle digits 1}
         pdown       {label "power-down, VDD12 only" significant 2}
+        stress_peak {label "stress peak" digits 3}
+        stress_settled {label "stress settled" digits 3}
+        startup     {label "start-up at 100 ns" digits 1}
+        drain       {label "NTAIL - NGATE" digits 1}
         spread      {label "IB1 sigma/mean" percent 2}
         ib1_samples {label IB1 digits 1}
     }
