@@ -76,7 +76,7 @@ No lv device may see more than the highest VDD12, 1.26 V, between any two of its
 
 ``benches/bias_stress.tcl`` writes the bench from the lv devices of ``netlist/mirror.spice`` (``make benches/bias_stress.spice``), so a new device is covered once the bench is written again. ``tests/stress.test`` holds the committed bench to the generator, checks that every terminal pair of every lv device of the schematic is measured, and reads known waveforms through the bench: a KICK dip of 200 mV during an enable edge reads 1.4 V at 1.2 V supply, the greater of two peaks on different devices counts in either order, a step that ends 10 ns before a settled window stays out of it, and 1.2006 V reads 1.201 V once settled.
 
-The table gives the peak after extraction and the devices that see it, from ``signoff run signoff/bias.toml``. The figures before the repair come from the same bench, written from the earlier schematic, on the earlier layout (``signoff sim signoff/bias.toml stress`` in a copy of commit bdebcc6). Once settled the largest voltage is VDD12 itself at every corner, before and after.
+The stress figures after extraction are in the tables of the figures above. The peak lies across MKICK, MSTART and MKICKCAP at every corner. The table below gives the peak before the repair and the devices that saw it, from the same bench, written from the earlier schematic, on the earlier layout (``signoff sim signoff/bias.toml stress`` in a copy of commit bdebcc6). Once settled the largest voltage is VDD12 itself at every corner, before and after.
 
 .. list-table::
    :header-rows: 1
@@ -84,23 +84,15 @@ The table gives the peak after extraction and the devices that see it, from ``si
    * - corner
      - peak before (V)
      - devices
-     - peak now (V)
-     - devices
    * - tt
      - 1.380
      - MKICK, MSTART
-     - 1.230
-     - MKICK, MSTART, MKICKCAP
    * - slow_hot
      - 1.324
      - MINVN, MSTARTOFF, MOFFC
-     - 1.169
-     - MKICK, MSTART, MKICKCAP
    * - fast_cold
      - 1.442
      - MKICK, MSTART
-     - 1.290
-     - MKICK, MSTART, MKICKCAP
 
 Before the repair, KICK fell about 180 mV below ground when EN rose, through 9.6 fF of wiring to ENB, and ENB rose up to 1.40 V when EN rose in 100 ps, through 15.0 fF of wiring to EN. Both pairs had full-width tracks side by side. Now no track of EN, ENB or KICK runs beside another of them, and the extraction gives 1.3 fF between KICK and ENB and 0.4 fF between EN and ENB. The earlier schematic alone, where the gate of MSTART is the only coupling, put 1.446 V across MKICK at fast_cold in the same bench (``signoff sim signoff/bias.toml stress --schematic`` in that copy), and that is the dip that MKICKCAP now holds. The present schematic gives a peak of 1.289 V there.
 
@@ -109,33 +101,25 @@ Start-up
 
 The start-up bench ``benches/bias_startup.spice`` holds VREF, REFD, CASC, NGATE, NTAIL and IB1 at 0 V and PGATE and OGATE at VDD12 with EN high, which is the state in which no current flows, and releases them at the start of a 20 us transient. KICK and ENB find their own level. It prints ``startup_pct``, the current into QR 100 ns after the release against its mean over the last microsecond, and ``start_us``, the time at which that current first reaches half its final value. A cell that has not started by the end reads 0 % and 20 us. The row ``startup`` asks for 95 % at every corner. ``tests/startup.test`` reads known currents through the bench: a current of 1 - exp(-t / 100 ns) reads 63.2 % and 70 ns against 63.2 % and 69.3 ns by hand, which also shows that the forced node was held at 0 V, and one of 1 - exp(-t / 34.5 ns) reads 94.6 % against 94.5 %.
 
-Without MKICK the zero-current state does not hold for good, because leakage starts the loop, but it holds for microseconds. The fault ``no_kick`` (``tests/faults/no_kick.patch``) removes MKICK from the schematic and the layout, and ``signoff run signoff/bias.toml`` catches it on the row ``startup``. The table comes from that run, the columns without MKICK from its copy with the fault.
+Without MKICK the zero-current state does not hold for good, because leakage starts the loop, but it holds for microseconds. The fault ``no_kick`` (``tests/faults/no_kick.patch``) removes MKICK from the schematic and the layout, and ``signoff run signoff/bias.toml`` catches it on the row ``startup``. The figures with MKICK are in the tables of the figures above. The table below comes from the copy with the fault in that run.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - with MKICK, at 100 ns
-     - with MKICK, half current
      - without MKICK, at 100 ns
      - without MKICK, half current
    * - tt
-     - 100.2 %
-     - 38 ns
      - 0.0 %
      - 2.9 us
    * - slow_hot
-     - 99.9 %
-     - 45 ns
      - 0.0 %
      - 1.2 us
    * - fast_cold
-     - 99.7 %
-     - 31 ns
      - 0.0 %
      - 16.3 us
 
-MKICK stays. Without it the start rests on leakage, which no part of the design sets, and even at these corners it takes up to 160 times the 100 ns that the enable is allowed. After the release KICK rises at most to 1.298 V at fast_cold (``kick_peak_v``), as the source of MKICK pulls its gate up, which is under the 1.32 V of the stress rows although this case is not one of their events.
+MKICK stays. Without it the start rests on leakage, which no part of the design sets, and even at these corners it takes up to 160 times the 100 ns that the enable is allowed. After the release KICK rises as the source of MKICK pulls its gate up. Its highest value (``kick_peak_v``, in the tables above) stays under the 1.32 V of the stress rows, although this case is not one of their events, and no row holds it.
 
 Drain match
 -----------
@@ -144,7 +128,7 @@ The cascodes hold the drains of MNOUT1 to 4 (NTAIL) at the drain of MNDIODE (NGA
 
 The bound gives the drain difference a tenth of what DIBL cost without cascodes, 0.4 % of the ratio, which is also about a fifth of the 1.9 % mismatch sigma of a stage. At the operating point of the schematic gds/Id of MNOUT1 is 0.267, 0.231 and 0.315 per volt at tt, slow_hot and fast_cold, and 0.4 % over the largest gives 12.7 mV, taken down to 12 mV. The test ``drain-bound`` of ``tests/drain.test`` repeats that operating point and fails if the bound no longer lies between 12 and 13 mV, and the other tests read known drain voltages of both signs through the bench.
 
-The cell gives -1.0, +4.6 and -1.3 mV at tt, slow_hot and fast_cold after extraction (``signoff run signoff/bias.toml``). The fault ``narrow_follower`` narrows MFOLLOW from 20 to 18 um in the schematic and the layout, which takes the difference to 13.0 mV at slow_hot, just past the bound, and the row catches it. A MFOLLOW of half its width, as one random fault once drew, gave 48.8 mV at tt in an operating point of the schematic run by hand.
+The figures after extraction are in the tables above. The fault ``narrow_follower`` narrows MFOLLOW from 20 to 18 um in the schematic and the layout, which takes the difference to 13.0 mV at slow_hot, just past the bound, and the row catches it. A MFOLLOW of half its width, as one random fault once drew, gave 48.8 mV at tt in an operating point of the schematic run by hand.
 
 Special cases
 -------------

@@ -14,6 +14,8 @@ set layouts {
         stress_peak {label "stress peak" digits 3}
         stress_settled {label "stress settled" digits 3}
         startup     {label "start-up at 100 ns" digits 1}
+        start_time  {label "start-up to half current" significant 2}
+        kick_peak   {label "KICK after release" digits 3}
         drain       {label "NTAIL - NGATE" digits 1}
         spread      {label "IB1 sigma/mean" percent 2}
         ib1_samples {label IB1 digits 1}

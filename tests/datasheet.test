@@ -63,7 +63,7 @@ test datasheet-committed {doc/bias_figures.rst equals the tables of the last sig
 test datasheet-good {the hand-made run gives the tables rounded as the layout says} -body {
     lassign [figures $good] status page
     list $status [regexp {signoff 1\.6c, SIGNOFF PASS\) on the extracted netlist, whose wiring adds 600\.0 fF in mirror\.} $page] [cells $page]
-} -result {0 1 {corner {IB1 (uA)} {against tt} {settle (ns)} {power-down, VDD12 only (uA)} {stress peak (V)} {stress settled (V)} {start-up at 100 ns (%)} {NTAIL - NGATE (mV)} tt 800.0 0 50.0 0.021 1.230 1.200 100.2 -1.0 slow_hot 760.0 {-5.0 %} 70.1 0.067 1.169 1.140 99.9 4.6 fast_cold 844.0 {+5.5 %} 40.0 0.0034 1.290 1.260 99.7 -1.3 figure corner samples value {IB1 sigma/mean} tt 5 {1.23 %} {IB1 least (uA)} tt 5 781.3 {IB1 greatest (uA)} tt 5 812.3}}
+} -result {0 1 {corner {IB1 (uA)} {against tt} {settle (ns)} {power-down, VDD12 only (uA)} {stress peak (V)} {stress settled (V)} {start-up at 100 ns (%)} {start-up to half current (us)} {KICK after release (V)} {NTAIL - NGATE (mV)} tt 800.0 0 50.0 0.021 1.230 1.200 100.2 0.039 1.231 -1.0 slow_hot 760.0 {-5.0 %} 70.1 0.067 1.169 1.140 99.9 0.046 1.166 4.6 fast_cold 844.0 {+5.5 %} 40.0 0.0034 1.290 1.260 99.7 0.032 1.298 -1.3 figure corner samples value {IB1 sigma/mean} tt 5 {1.23 %} {IB1 least (uA)} tt 5 781.3 {IB1 greatest (uA)} tt 5 812.3}}
 
 test datasheet-open {a run that ends open goes in, and says so} -body {
     lassign [figures [variant open {{"PASS"} {"OPEN"}}]] status page
@@ -154,7 +154,7 @@ iq,slow_hot,1.1,mA,layout
 iq,fast_cold,1.3,mA,layout
 ib1,tt}}]
     lassign [figures $run] status page
-    list $status [lrange [cells $page] 0 9] [lrange [cells $page] 10 19]
-} -result {0 {corner {IB1 (uA)} {against tt} {settle (ns)} {power-down, VDD12 only (uA)} {stress peak (V)} {stress settled (V)} {start-up at 100 ns (%)} {NTAIL - NGATE (mV)} {iq (mA)}} {tt 800.0 0 50.0 0.021 1.230 1.200 100.2 -1.0 1.235}}
+    list $status [lrange [cells $page] 0 11] [lrange [cells $page] 12 23]
+} -result {0 {corner {IB1 (uA)} {against tt} {settle (ns)} {power-down, VDD12 only (uA)} {stress peak (V)} {stress settled (V)} {start-up at 100 ns (%)} {start-up to half current (us)} {KICK after release (V)} {NTAIL - NGATE (mV)} {iq (mA)}} {tt 800.0 0 50.0 0.021 1.230 1.200 100.2 0.039 1.231 -1.0 1.235}}
 
 cleanupTests
