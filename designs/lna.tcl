@@ -59,6 +59,9 @@ set spiral_outer_max_um 150
 set spiral_turns_max 2
 set spiral_feed_um 6
 
+# clear distance from every IND box to other metal, held by rules/layout_check.py (doc/layout.rst)
+set spiral_clearance_um 10
+
 # wiring inductance, drawn lengths of the loops at Q2's base and Q1's emitter ground
 set wire_ph_per_um 0.8
 set q2_base_loop_um 12

@@ -7,6 +7,7 @@ namespace eval yucla::design {
         cin_reactance_max_ohm mim_side_min_um mim_side_max_um vb2_cap_side_um vb1_decouple_pf vcc_decouple_pf
         pad_side_um pad_shield_metal feed_metal feed_width_um feed_in_length_um feed_out_length_um
         spiral_width_min_um spiral_width_max_um spiral_space_min_um spiral_outer_max_um spiral_turns_max spiral_feed_um
+        spiral_clearance_um
         wire_ph_per_um q2_base_loop_um q1_emitter_ground_um
         rppd_width_um
     }
@@ -47,7 +48,8 @@ proc yucla::design::check {design path} {
     if {$band_low_ghz <= 0 || $band_high_ghz <= $band_low_ghz} {
         error "yucla: $path: the band [format %g $band_low_ghz] to [format %g $band_high_ghz] GHz is empty"
     }
-    foreach key {source_ohm load_ohm vcc_v vdd12_v supply_budget_ma supply_max_ma wiring_factor q2_nx qr_nx} {
+    foreach key {source_ohm load_ohm vcc_v vdd12_v supply_budget_ma supply_max_ma wiring_factor q2_nx qr_nx
+            spiral_clearance_um} {
         if {[dict get $design $key] <= 0} {
             error "yucla: $path: $key must be positive"
         }

@@ -58,6 +58,7 @@ set spiral_space_min_um 2.1
 set spiral_outer_max_um 150
 set spiral_turns_max 2
 set spiral_feed_um 6
+set spiral_clearance_um 10
 
 # wiring inductance, drawn lengths of the loops at Q2's base and Q1's emitter ground
 set wire_ph_per_um 0.8
