@@ -73,7 +73,7 @@ Checks
      - ``make pex`` (KLayout-PEX 0.6.12, 2.5D, devices black-boxed, then ``layout/pex_convert.py``)
      - the four spirals
    * - our own layout check
-     - ``make check-layout`` (``rules/layout_check.py``)
+     - ``make check-layout`` (``rules/layout_check.py --sized sized/lna.tcl --design designs/lna.tcl``)
      - hbt_pair and the spirals
    * - the pad cell's nets
      - ``make pads-nets`` (``layout/pads_nets.py``)
@@ -119,9 +119,25 @@ KLayout-PEX exits 1 on every spiral, because its technology data maps no model t
 
 The pad cell holds no device, which signoff's LVS refuses and the kit's LVS cannot see, so ``make pads-nets`` stands in for both. It requires each port to label exactly one net, no net to carry two labels and every piece of metal to reach a label.
 
-Our own layout check holds three rules that the kit's decks do not check. Every npn13G2 must sit in a closed p-tap ring of Activ with pSD, with a closed Metal1 loop on it, contacts within 1 um all round and a tie to GND. Every IND box must have Metal1 tied to GND under at least half of its spiral, with no closed loop and no piece wider than 10 um both ways. Metal counts as tied to GND when a GND text on a metal text layer touches it, traced through the vias from Metal1 to TopMetal2. The shields lie under 64 to 77 % of the spirals' area.
+Our own layout check (``rules/layout_check.py``) holds four rules that the kit's decks do not check.
 
-The third rule asks that every spiral be whole and drawn as sized, because the kit's LVS builds the inductor from the IND box and its pins and never traces the metal inside. The IND pins (27/2) on the box's edge under the texts LA and LB (27/25) must lie on one net of TopMetal2, TopVia2 and TopMetal1 inside the box. The spiral's values come from the cell that holds the box: a box in ``spiral_l1`` is compared with ``l1_w``, ``l1_s``, ``l1_d`` and ``l1_nr`` of ``sized/lna.tcl``, and a box in any other cell fails. A top cell that places the spirals is therefore checked box by box, in any orientation. The check turns each box so that its pins lie on the bottom edge and cuts the TopMetal2 across the octagon's centre and across the feed below it.
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - requires
+   * - ring
+     - every npn13G2 in a closed p-tap ring of Activ with pSD, with a closed Metal1 loop on it, contacts within 1 um all round and a tie to GND
+   * - shield
+     - Metal1 tied to GND under at least half of each spiral, with no closed loop and no piece wider than 10 um both ways
+   * - spiral
+     - LA joined to LB inside each IND box, and w, s, d and the turns as ``sized/lna.tcl`` gives them for the cell, within 2.5 nm
+   * - clearance
+     - no metal or via from Metal1 to TopMetal2 within ``spiral_clearance_um`` (10 um, ``designs/lna.tcl``) of any IND box, but the shapes of the spiral cell that holds it and the straight continuation of its leads and its ground tie
+
+Metal counts as tied to GND when a GND text on a metal text layer touches it, traced through the vias from Metal1 to TopMetal2. The shields lie under 64 to 77 % of the spirals' area.
+
+The spiral rule asks that every spiral be whole and drawn as sized, because the kit's LVS builds the inductor from the IND box and its pins and never traces the metal inside. The IND pins (27/2) on the box's edge under the texts LA and LB (27/25) must lie on one net of TopMetal2, TopVia2 and TopMetal1 inside the box. The spiral's values come from the cell that holds the box: a box in ``spiral_l1`` is compared with ``l1_w``, ``l1_s``, ``l1_d`` and ``l1_nr`` of ``sized/lna.tcl``, and a box in any other cell fails. A top cell that places the spirals is therefore checked box by box, in any orientation. The check turns each box so that its pins lie on the bottom edge and cuts the TopMetal2 across the octagon's centre and across the feed below it.
 
 .. list-table::
    :header-rows: 1
@@ -143,6 +159,25 @@ The third rule asks that every spiral be whole and drawn as sized, because the k
      - ``lN_d``
 
 The bottom side holds the leads and the underpass, so the feed stands in for it, and the diagonal legs are not measured. Each value must equal the sized one within 2.5 nm, half of the kit's 5 nm grid. ``layout/spiral.tcl`` draws every length on that grid and refuses a sized value off it, so a drawn spiral that follows ``sized/lna.tcl`` matches it exactly. The check names the value furthest from the sized one of each kind, and the side where it lies.
+
+The clearance rule keeps other metal away from every spiral, so that the spiral's field ends on its own shield and not on its neighbours, and no wide metal or closed loop near it carries eddy current. Around each IND box, out to the clearance, the check takes all metal and vias from Metal1 to TopMetal2, fill included. It removes the shapes of the cell instance that holds the box, and what is left must be at least the clearance from the box, measured straight from its edges and corners. The shapes of another instance count as other metal, even those of another spiral, so two spirals pass side by side only if each keeps the clearance to the other's shapes. A cell's wiring may leave its box in three places.
+
+.. list-table::
+   :header-rows: 1
+
+   * - exit
+     - starts at
+     - may continue as
+   * - LA and LB
+     - the IND pin on the box's edge
+     - the lead's metal where it meets the pin (TopMetal2 in our spirals), no wider than the lead there, straight out from that edge
+   * - ground tie
+     - the cell's pin under a text GND outside the box (the p-tap strip 1 um above it)
+     - Metal1 no wider than the pin along the edge it faces, straight out from that edge
+
+A continuation must touch the cell's own metal of its exit. A via, another layer or a wider piece in the band fails, and so does a piece in an exit's way that does not touch the lead. The check names, for each box and layer, the number of pieces inside the clearance and the nearest of them, for example ``IND box spiral_l1: 1 piece of TopMetal2 within 10 um of it, the nearest 9.995 um away around (39.00, 0.00) um, at (0.00, -0.50) um``.
+
+The clearance is 10 um. It counts from the IND box, which lies 6 um outside the octagon, so other metal stays at least 16 um from the outer turn. That is 1.6 times the 9.77 um between the bottom of TopMetal2 (11.23 um) and the top of the Metal1 shield (1.46 um). A trace at height h over a plane induces charge in proportion to h/(h² + x²) at a lateral offset x, so at 1.6 h the field that could reach a neighbour is down to 27 % of that under the trace, and it ends mostly on the shield that reaches 2 um past the octagon. The magnetic coupling falls off much more slowly. By the formula for parallel filaments (Grover, Inductance Calculations, 1946), the 35.6 um outer flat of L1 has a mutual inductance of 6.4 pH with a wire 16 um away and still 3.3 pH with one 36 um away, so a wider band would buy little there, while wide planes and loops are kept out at any width. The band cannot be much wider either, because every RF lead crosses it and the RF wiring outside an IND box is kept under 20 um. At 10 um a lead uses half of that budget, about 8 pH at the sizing's 0.8 pH/um, which Yucla's wiring estimates must count.
 
 The faults ``no_q1_ring``, ``no_spiral_shield`` and ``open_spiral`` of ``signoff/lna.toml`` remove the ring around Q1, the shield under L1 and the TopVia2 array at the inner end of L1's underpass, and the check catches all three in ``signoff run``.
 

@@ -1,4 +1,5 @@
-# Our own rules for HBT rings and spirals, on GDS files: layout_check.py [--sized FILE] FILE.gds ...
+# Our own rules for HBT rings and spirals, on GDS files:
+# layout_check.py [--sized FILE] [--design FILE] FILE.gds ...
 #
 # A shape is tied to GND when it belongs to the metal that a text GND on a metal text layer
 # (8/25 Metal1 up to 134/25 TopMetal2) touches, traced through vias from Metal1 up to TopMetal2.
@@ -6,6 +7,7 @@
 # box are no wiring for it, as in the kit's LVS deck. The spiral rules trace them inside each box on
 # their own, from the pin LA to the pin LB.
 import argparse
+import math
 import os
 import re
 import sys
@@ -24,6 +26,9 @@ SHIELD_STRIP_MAX_UM = 10.0
 # rounding of a decimal value to the GDS unit.
 SPIRAL_TOLERANCE_UM = 0.0025
 
+# The design file gives the clear distance that every IND box keeps to other metal.
+CLEARANCE_KEY = "spiral_clearance_um"
+
 GROUND = "GND"
 
 # GDS layer and datatype
@@ -40,6 +45,14 @@ PWELL_BLOCK = [(46, 21)]
 TOPVIA1 = (125, 0)
 VMIM = [(129, 0)]
 TOPVIA2 = [(133, 0)]
+
+# metal and via layers that a spiral's clearance counts, from Metal1 up
+CLEARANCE_LAYERS = [("Metal1", 8, True), ("Via1", 19, False), ("Metal2", 10, True), ("Via2", 29, False),
+                    ("Metal3", 30, True), ("Via3", 49, False), ("Metal4", 50, True), ("Via4", 66, False),
+                    ("Metal5", 67, True), ("TopVia1", 125, False), ("TopMetal1", 126, True),
+                    ("TopVia2", 133, False), ("TopMetal2", 134, True)]
+PIN = 2
+TEXT = 25
 
 LEADS = ("LA", "LB")
 SPIRAL_CELL = re.compile(r"spiral_l([0-9]+)")
@@ -90,6 +103,43 @@ class Cell:
     # the kit's metal: drawing and fill, less slits
     def metal(self, layer):
         return (self.region([(layer, 0), (layer, 22)]) - self.region([(layer, 24)])).merged()
+
+    # shapes of a subcell and its own subcells, moved to the top's coordinates
+    def region_of(self, cell_index, trans, layers):
+        result = db.Region()
+        for layer, datatype in layers:
+            index = self.layout.find_layer(layer, datatype)
+            if index is not None:
+                result += db.Region(self.layout.cell(cell_index).begin_shapes_rec(index)).transformed(trans)
+        return result.merged()
+
+    def texts_of(self, cell_index, trans, layer):
+        index = self.layout.find_layer(layer, TEXT)
+        if index is None:
+            return db.Texts()
+        return db.Texts(self.layout.cell(cell_index).begin_shapes_rec(index)).transformed(trans)
+
+    # metal or via of a clearance layer, in the top or in one subcell
+    def clearance_layer(self, layer, is_metal, owner=None):
+        def shapes(layers):
+            return self.region(layers) if owner is None else self.region_of(*owner, layers)
+        if is_metal:
+            return (shapes([(layer, 0), (layer, 22)]) - shapes([(layer, 24)])).merged()
+        return shapes([(layer, 0)])
+
+    # (polygon, cell index, transformation) of every shape on the layers, in the top's coordinates
+    def occurrences(self, layers):
+        found = []
+        for layer, datatype in layers:
+            index = self.layout.find_layer(layer, datatype)
+            if index is None:
+                continue
+            shapes = self.top.begin_shapes_rec(index)
+            while not shapes.at_end():
+                trans = shapes.trans()
+                found.append((shapes.shape().polygon.transformed(trans), shapes.cell_index(), trans))
+                shapes.next()
+        return found
 
     def texts(self, layer):
         index = self.layout.find_layer(layer, 25)
@@ -304,6 +354,40 @@ class Sized:
         return found, None
 
 
+# design file
+
+class Design:
+    """The spiral clearance of a design file of `set NAME VALUE` lines."""
+
+    def __init__(self, path):
+        if not os.path.isfile(path):
+            raise Unreadable(f"{path}: no such file")
+        try:
+            with open(path) as file:
+                lines = file.read().splitlines()
+        except (OSError, UnicodeDecodeError) as error:
+            raise Unreadable(f"{path}: cannot read it ({error})")
+        found = []
+        for number, line in enumerate(lines, 1):
+            text = line.strip()
+            if not text or text.startswith("#"):
+                continue
+            words = text.split()
+            if len(words) != 3 or words[0] != "set":
+                raise Unreadable(f"{path}: line {number} is not 'set NAME VALUE': {text}")
+            if words[1] == CLEARANCE_KEY:
+                found.append(words[2])
+        if len(found) != 1:
+            raise Unreadable(f"{path}: {CLEARANCE_KEY} is set {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value) or value <= 0:
+            raise Unreadable(f"{path}: {CLEARANCE_KEY} is '{found[0]}', not a length in um above zero")
+        self.clearance = value
+
+
 # spirals
 
 BOX_SIDES = ("bottom", "left", "right", "top")
@@ -475,7 +559,136 @@ def spiral_violations(cell, sized):
     return messages
 
 
-def check(path, sized):
+# clearance
+
+def point_to_frame(point, frame):
+    dx = max(frame.left - point.x, 0, point.x - frame.right)
+    dy = max(frame.bottom - point.y, 0, point.y - frame.top)
+    return math.hypot(dx, dy)
+
+
+def point_to_edge(point, edge):
+    dx, dy = edge.p2.x - edge.p1.x, edge.p2.y - edge.p1.y
+    length = dx * dx + dy * dy
+    along = 0.0 if length == 0 else max(0.0, min(1.0, ((point.x - edge.p1.x) * dx + (point.y - edge.p1.y) * dy) / length))
+    return math.hypot(edge.p1.x + along * dx - point.x, edge.p1.y + along * dy - point.y)
+
+
+# Distance in database units from a polygon clear of the frame to the frame. The least distance
+# between a segment and a rectangle that it does not cross lies at an end of the segment or at a
+# corner of the rectangle.
+def distance_to_frame(polygon, frame):
+    corners = [db.Point(frame.left, frame.bottom), db.Point(frame.right, frame.bottom),
+               db.Point(frame.right, frame.top), db.Point(frame.left, frame.top)]
+    best = math.inf
+    for edge in polygon.each_edge():
+        best = min(best, point_to_frame(edge.p1, frame), point_to_frame(edge.p2, frame),
+                   *(point_to_edge(corner, edge) for corner in corners))
+    return best
+
+
+# side of the frame that a shape outside it faces, or None off a corner
+def side_faced(frame, shape):
+    outside = {"bottom": shape.top <= frame.bottom, "top": shape.bottom >= frame.top,
+               "left": shape.right <= frame.left, "right": shape.left >= frame.right}
+    sides = [side for side in BOX_SIDES if outside[side]]
+    return sides[0] if len(sides) == 1 else None
+
+
+# The strip straight out from one side of the frame, as wide as the extent of the shape along that
+# side and as deep as reach
+def corridor(frame, side, extent, reach):
+    if side in ("bottom", "top"):
+        x1, x2 = extent.left, extent.right
+        return db.Box(x1, frame.bottom - reach, x2, frame.bottom) if side == "bottom" \
+            else db.Box(x1, frame.top, x2, frame.top + reach)
+    y1, y2 = extent.bottom, extent.top
+    return db.Box(frame.left - reach, y1, frame.left, y2) if side == "left" \
+        else db.Box(frame.right, y1, frame.right + reach, y2)
+
+
+# Where a spiral cell's wiring may leave its IND box, as (layer, strip, the cell's own metal that a
+# continuation must touch). Each lead leaves through an IND pin on the box's edge, on the metal
+# that the lead is drawn in where it meets the pin, as wide as the lead there. The ground tie
+# leaves from the cell's pin under a text GND outside the box, on that pin's metal, as wide as
+# the pin along the side of the box that it faces.
+def exits(cell, owner, frame, reach):
+    box_region = db.Region(frame)
+    found = []
+    pins = cell.region_of(*owner, IND_PIN)
+    for pin in pins.interacting(box_region.edges()).each():
+        sides = sides_touched(db.Region(frame), db.Region(pin).sized(1))
+        if len(sides) != 1:
+            continue
+        for layer in (134, 126):
+            lead = cell.clearance_layer(layer, True, owner)
+            crossing = lead & db.Region(pin) & box_region
+            if not crossing.is_empty():
+                strip = corridor(frame, sides.pop(), crossing.bbox(), reach)
+                found.append((layer, strip, lead.interacting(db.Region(pin))))
+                break
+    for _, layer, is_metal in CLEARANCE_LAYERS:
+        if not is_metal:
+            continue
+        ties = cell.region_of(*owner, [(layer, PIN)]).interacting(cell.texts_of(*owner, layer).with_text(GROUND, False))
+        for tie in ties.not_interacting(box_region).each():
+            side = side_faced(frame, tie.bbox())
+            if side is not None:
+                metal = cell.clearance_layer(layer, True, owner)
+                found.append((layer, corridor(frame, side, tie.bbox(), reach), metal.interacting(db.Region(tie))))
+    return found
+
+
+# Around every IND box, out to the design's clearance, there may be no metal or via but the shapes
+# of the cell that holds the box and the straight continuation of its exits. The shapes of any
+# other instance count as other metal, including another spiral's.
+def clearance_violations(cell, clearance):
+    dbu = cell.dbu
+    boxes = cell.region(IND)
+    if boxes.is_empty():
+        return []
+    reach = int(round(clearance / dbu))
+    occurrences = cell.occurrences(IND)
+    names = cell.instance_names(IND)
+    layers = [(name, layer, is_metal, cell.clearance_layer(layer, is_metal)) for name, layer, is_metal in CLEARANCE_LAYERS]
+
+    messages = []
+    for box in in_order(boxes):
+        what = label("IND box", box, names)
+        frame = box.bbox()
+        box_region = db.Region(box)
+        zone = db.Region(frame.enlarged(reach, reach))
+        owners = {}
+        for polygon, cell_index, trans in occurrences:
+            if box.inside(polygon.bbox().center()):
+                owners.setdefault((cell_index, str(trans)), (cell_index, trans))
+        owners = list(owners.values())
+        ways_out = [way for owner in owners for way in exits(cell, owner, frame, reach)]
+
+        for name, layer, is_metal, everything in layers:
+            other = everything & zone
+            if other.is_empty():
+                continue
+            for owner in owners:
+                other -= cell.clearance_layer(layer, is_metal, owner)
+            for way_layer, strip, anchor in ways_out:
+                if way_layer == layer:
+                    other -= (other & db.Region(strip)).merged().interacting(anchor)
+            close = []
+            for piece in other.merged().each():
+                distance = 0.0 if not db.Region(piece).interacting(box_region).is_empty() \
+                    else distance_to_frame(piece, frame)
+                if distance < reach:
+                    close.append((distance, piece.bbox().bottom, piece.bbox().left, piece))
+            if close:
+                distance, _, _, nearest = min(close, key=lambda item: item[:3])
+                messages.append(f"{what}: {plural(len(close), 'piece')} of {name} within {clearance:g} um of it, "
+                                f"the nearest {distance * dbu:.3f} um away around {place(nearest.bbox(), dbu)}, "
+                                f"at {place(frame, dbu)}")
+    return messages
+
+
+def check(path, sized, design):
     if not os.path.isfile(path):
         raise Unreadable(f"{path}: no such file")
     layout = db.Layout()
@@ -493,7 +706,8 @@ def check(path, sized):
         ground = ground_metal1(cell)
         device_count, ring_messages = ring_violations(cell, ground)
         box_count, shield_messages = shield_violations(cell, ground)
-        messages = ring_messages + shield_messages + spiral_violations(cell, sized)
+        messages = ring_messages + shield_messages + spiral_violations(cell, sized) \
+            + clearance_violations(cell, design.clearance)
         if device_count == 0 and box_count == 0:
             messages.append("no npn13G2 (TRANS 26/0) and no IND box (27/0), so nothing was checked")
         for message in messages:
@@ -507,6 +721,7 @@ def check(path, sized):
 def main(arguments):
     parser = argparse.ArgumentParser(prog="layout_check.py")
     parser.add_argument("--sized", default="sized/lna.tcl", help="sized design with each spiral's w, s, d and nr")
+    parser.add_argument("--design", default="designs/lna.tcl", help=f"design file with the {CLEARANCE_KEY}")
     parser.add_argument("paths", nargs="+", metavar="FILE.gds")
     options = parser.parse_args(arguments)
     paths = options.paths
@@ -516,12 +731,18 @@ def main(arguments):
         print(f"layout_check: {error}")
         print("layout_check: FAIL, the sized design was not read")
         return 2
+    try:
+        design = Design(options.design)
+    except Unreadable as error:
+        print(f"layout_check: {error}")
+        print("layout_check: FAIL, the design file was not read")
+        return 2
 
     failures = 0
     unreadable = 0
     for path in paths:
         try:
-            failures += check(path, sized)
+            failures += check(path, sized, design)
         except Unreadable as error:
             print(f"layout_check: {error}")
             unreadable += 1

@@ -15,10 +15,14 @@ if {[file exists build/gds/spiral_l1.gds]} {
     exec $klayout_python [file join $cases remove_via.py] build/gds/spiral_l1.gds $scratch/spiral_l1_open.gds
 }
 
-# exit code and printed lines of the check, against the drawn cases' sized file unless given one
+# exit code and printed lines of the check, against the drawn cases' sized file and design file
+# unless given others
 proc layout_check {args} {
-    if {[lindex $args 0] ne "--sized"} {
+    if {"--sized" ni $args} {
         set args [linsert $args 0 --sized [file join $::cases sized.tcl]]
+    }
+    if {"--design" ni $args} {
+        set args [linsert $args 0 --design [file join $::cases design.tcl]]
     }
     set code 0
     if {[catch {exec $::klayout_python rules/layout_check.py {*}$args 2>@1} output options]} {
@@ -49,7 +53,7 @@ proc violations {output} {
 # hbt_pair
 
 test hbt-pair-clean {the built hbt_pair passes with both HBTs checked} -body {
-    lassign [layout_check --sized sized/lna.tcl build/gds/hbt_pair.gds] code output
+    lassign [layout_check --sized sized/lna.tcl --design designs/lna.tcl build/gds/hbt_pair.gds] code output
     list $code [regexp {cell hbt_pair, 2 npn13G2, 0 IND boxes, clean} $output]
 } -result {0 1}
 
@@ -141,10 +145,13 @@ test shield-strip {strips 10 um wide pass and 10.02 um wide fail} -body {
     list [lindex [layout_check [case_file strip_10]] 0] $code [violations $output]
 } -result {0 1 {{IND box: the Metal1 under it is wider than 10 um, so the shield is not slotted, at (-23.99, -0.50) um}}}
 
+# The shield drawn in the top cell is other metal to the spiral above it, so the clearance rule
+# names it too.
 test shield-pair-orders {of two instances the bare one is named, on the right and on the left} -body {
     set right [layout_check [case_file pair_bare_right]]
     set left [layout_check [case_file pair_bare_left]]
-    list [lindex $right 0] [violations [lindex $right 1]] [lindex $left 0] [violations [lindex $left 1]]
+    list [lindex $right 0] [lsearch -all -inline [violations [lindex $right 1]] *shield*] \
+        [lindex $left 0] [lsearch -all -inline [violations [lindex $left 1]] *shield*]
 } -result {1 {{IND box spiral_l1: no Metal1 shield under it, at (200.00, -0.50) um}} 1 {{IND box spiral_l1: no Metal1 shield under it, at (0.00, -0.50) um}}}
 
 # spirals: LA to LB and the drawn geometry
@@ -154,12 +161,12 @@ test spirals-built {the four built spirals pass against sized/lna.tcl} -body {
     foreach index {1 2 3 4} {
         lappend paths build/gds/spiral_l$index.gds
     }
-    lassign [layout_check --sized sized/lna.tcl {*}$paths] code output
+    lassign [layout_check --sized sized/lna.tcl --design designs/lna.tcl {*}$paths] code output
     list $code [regexp -all {0 npn13G2, 1 IND box, clean} $output]
 } -result {0 4}
 
 test spiral-built-open {the built spiral_l1 without the inner TopVia2 of its underpass fails} -body {
-    lassign [layout_check --sized sized/lna.tcl [case_file spiral_l1_open]] code output
+    lassign [layout_check --sized sized/lna.tcl --design designs/lna.tcl [case_file spiral_l1_open]] code output
     list $code [violations $output]
 } -result {1 {{IND box: LA and LB are not joined on TopMetal2, TopVia2 and TopMetal1 inside it, at (43.02, 43.02) um}}}
 
@@ -246,6 +253,119 @@ test spiral-turned-open {in that top cell the open spiral_l2 is named} -body {
     lassign [layout_check [case_file lna_turned_open]] code output
     list $code [violations $output]
 } -result {1 {{IND box spiral_l2: LA and LB are not joined on TopMetal2, TopVia2 and TopMetal1 inside it, at (200.50, 0.00) um}}}
+
+# spiral clearance, against the 10 um of tests/cases/layout_check/design.tcl
+
+test clearance-topmetal2 {TopMetal2 9.995 um from the box fails and at 10 um passes} -body {
+    lassign [layout_check [case_file clear_tm2_in]] code output
+    list [lindex [layout_check [case_file clear_tm2_out]] 0] $code [violations $output]
+} -result {0 1 {{IND box spiral_l1: 1 piece of TopMetal2 within 10 um of it, the nearest 9.995 um away around (39.00, 0.00) um, at (0.00, -0.50) um}}}
+
+test clearance-metal1 {Metal1 9.995 um from the box fails and at 10 um passes} -body {
+    lassign [layout_check [case_file clear_m1_in]] code output
+    list [lindex [layout_check [case_file clear_m1_out]] 0] $code [violations $output]
+} -result {0 1 {{IND box spiral_l1: 1 piece of Metal1 within 10 um of it, the nearest 9.995 um away around (-39.00, 0.00) um, at (0.00, -0.50) um}}}
+
+test clearance-via {a TopVia1 9.995 um from the box fails and at 10 um passes} -body {
+    lassign [layout_check [case_file clear_via_in]] code output
+    list [lindex [layout_check [case_file clear_via_out]] 0] $code [violations $output]
+} -result {0 1 {{IND box spiral_l1: 1 piece of TopVia1 within 10 um of it, the nearest 9.995 um away around (15.21, 39.00) um, at (0.00, -0.50) um}}}
+
+test clearance-corner {off a corner the distance is the straight one, 9.899 um failing and 10.041 um passing} -body {
+    lassign [layout_check [case_file clear_corner_in]] code output
+    list [lindex [layout_check [case_file clear_corner_out]] 0] $code [violations $output]
+} -result {0 1 {{IND box spiral_l1: 1 piece of Metal3 within 10 um of it, the nearest 9.899 um away around (37.50, 37.50) um, at (0.00, -0.50) um}}}
+
+test clearance-continued {both leads and the ground tie continued straight out of the band pass, also turned and mirrored} -body {
+    list [layout_check [case_file continued]] [lindex [layout_check [case_file continued_turned]] 0]
+} -match glob -result {{0 *cell lna, 0 npn13G2, 1 IND box, clean*} 0}
+
+test clearance-turned {turned and mirrored, TopMetal2 9.995 um from the box fails} -body {
+    lassign [layout_check [case_file turned_in]] code output
+    list $code [violations $output]
+} -result {1 {{IND box spiral_l1: 1 piece of TopMetal2 within 10 um of it, the nearest 9.995 um away around (0.00, 39.00) um, at (-0.50, 0.00) um}}}
+
+test clearance-lead-widens {a lead widened 5 um from the box fails} -body {
+    lassign [layout_check [case_file lead_widens]] code output
+    list $code [violations $output]
+} -result {1 {{IND box spiral_l1: 1 piece of TopMetal2 within 10 um of it, the nearest 5.000 um away around (-5.30, -37.50) um, at (0.00, -0.50) um}}}
+
+test clearance-lead-touched {a wire of another net that reaches a lead 4 um from the box fails} -body {
+    lassign [layout_check [case_file lead_touched]] code output
+    list $code [violations $output]
+} -result {1 {{IND box spiral_l1: 1 piece of TopMetal2 within 10 um of it, the nearest 4.000 um away around (12.53, -35.00) um, at (0.00, -0.50) um}}}
+
+test clearance-lead-via {a via under a lead inside the band fails} -body {
+    lassign [layout_check [case_file lead_via]] code output
+    list $code [violations $output]
+} -result {1 {{IND box spiral_l1: 1 piece of TopVia2 within 10 um of it, the nearest 6.000 um away around (-3.00, -36.50) um, at (0.00, -0.50) um}}}
+
+test clearance-lead-apart {TopMetal2 in a lead's way that does not touch the lead fails} -body {
+    lassign [layout_check [case_file lead_apart]] code output
+    list $code [violations $output]
+} -result {1 {{IND box spiral_l1: 1 piece of TopMetal2 within 10 um of it, the nearest 3.000 um away around (-3.05, -36.50) um, at (0.00, -0.50) um}}}
+
+test clearance-tie-widens {a ground tie wider than its pin fails on both sides} -body {
+    lassign [layout_check [case_file tie_widens]] code output
+    list $code [violations $output]
+} -result {1 {{IND box spiral_l1: 2 pieces of Metal1 within 10 um of it, the nearest 1.000 um away around (-5.50, 34.50) um, at (0.00, -0.50) um}}}
+
+test clearance-pair {two spirals whose boxes are 9.995 um apart fail each on the other's shield, and 10 um apart pass} -body {
+    lassign [layout_check [case_file pair_in]] code output
+    list [lindex [layout_check [case_file pair_out]] 0] $code [violations $output]
+} -result {0 1 {{IND box spiral_l1: 1 piece of Metal1 within 10 um of it, the nearest 9.995 um away around (39.00, -0.50) um, at (0.00, -0.50) um} {IND box spiral_l1: 1 piece of Metal1 within 10 um of it, the nearest 9.995 um away around (29.00, -28.50) um, at (68.00, -0.50) um}}}
+
+test clearance-nearest-orders {of two pieces the nearer is named, on the left and on the right} -body {
+    list [violations [lindex [layout_check [case_file nearest_left]] 1]] \
+        [violations [lindex [layout_check [case_file nearest_right]] 1]]
+} -result {{{IND box spiral_l1: 2 pieces of Metal3 within 10 um of it, the nearest 3.000 um away around (-35.50, 0.00) um, at (0.00, -0.50) um}} {{IND box spiral_l1: 2 pieces of Metal3 within 10 um of it, the nearest 3.000 um away around (35.50, 0.00) um, at (0.00, -0.50) um}}}
+
+# the design file
+
+proc design_file {name text} {
+    set path [file join $::scratch $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test design-missing-file {a missing design file fails} -body {
+    lassign [layout_check --design [file join $scratch no_design.tcl] [case_file continued]] code output
+    list $code [regexp {no_design.tcl: no such file} $output]
+} -result {2 1}
+
+test design-missing-key {a design file without the clearance fails} -body {
+    set path [design_file no_key "set spiral_feed_um 6\n"]
+    lassign [layout_check --design $path [case_file continued]] code output
+    list $code [regexp {no_key.tcl: spiral_clearance_um is set 0 times, not once} $output]
+} -result {2 1}
+
+test design-twice {a design file with the clearance set twice fails} -body {
+    set path [design_file twice "set spiral_clearance_um 10\nset spiral_clearance_um 12\n"]
+    lassign [layout_check --design $path [case_file continued]] code output
+    list $code [regexp {twice.tcl: spiral_clearance_um is set 2 times, not once} $output]
+} -result {2 1}
+
+test design-garbled-value {a clearance that is no length above zero fails} -body {
+    set found {}
+    foreach value {ten -1 0 nan} {
+        set path [design_file value "set spiral_clearance_um $value\n"]
+        lassign [layout_check --design $path [case_file continued]] code output
+        lappend found $code [regexp "spiral_clearance_um is '$value', not a length in um above zero" $output]
+    }
+    set found
+} -result {2 1 2 1 2 1 2 1}
+
+test design-garbled-line {a design file with a line other than set NAME VALUE fails} -body {
+    set path [design_file line "set spiral_clearance_um 10\nspiral_feed_um = 6\n"]
+    lassign [layout_check --design $path [case_file continued]] code output
+    list $code [regexp {line.tcl: line 2 is not 'set NAME VALUE'} $output]
+} -result {2 1}
+
+test design-committed {the committed design file gives the clearance} -body {
+    lindex [layout_check --design designs/lna.tcl [case_file continued]] 0
+} -result 0
 
 # inputs
 

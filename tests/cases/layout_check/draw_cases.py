@@ -11,6 +11,8 @@ METAL1 = (8, 0)
 METAL1_TEXT = (8, 25)
 METAL2 = (10, 0)
 METAL2_TEXT = (10, 25)
+METAL3 = (30, 0)
+METAL1_PIN = (8, 2)
 PSD = (14, 0)
 VIA1 = (19, 0)
 TRANS = (26, 0)
@@ -19,6 +21,7 @@ IND_PIN = (27, 2)
 IND_TEXT = (27, 25)
 PWELL_BLOCK = (46, 21)
 TEXT = (63, 0)
+TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPVIA2 = (133, 0)
 TOPMETAL2 = (134, 0)
@@ -323,6 +326,118 @@ def geometry_cases(folder):
         case.write(folder)
 
 
+# Metal1 tap strip 10 um by 0.5 um, 1 um above the top of the box, with the pin and text GND of
+# the spiral cell's ground tie
+def tie(case, box):
+    x1, y1, x2, y2 = box
+    strip = (-5, y2 + 1, 5, y2 + 1.5)
+    case.box(METAL1, *strip)
+    case.box(METAL1_PIN, *strip)
+    case.text(METAL1_TEXT, "GND", 0, y2 + 1.25)
+
+
+# The one-turn spiral_l1 with its shield and ground tie in a top cell lna, each instance of it
+# placed with a cell of top-level wiring drawn in the spiral's frame (design.tcl: clearance 10 um,
+# box from (-29, -30) to (29, 29)). Returns the case and its wiring cell.
+def clearance_case(name, places=((0, 0, 0, False),)):
+    case = Case(name, "lna")
+    part = case.child("spiral_l1")
+    box = spiral(part)
+    shielded(part, box)
+    tie(part, box)
+    wiring = case.child("wiring")
+    for x, y, rotation, mirror in places:
+        case.instance(part, x, y, rotation, mirror)
+        case.instance(wiring, x, y, rotation, mirror)
+    return case, wiring
+
+
+# LA and LB continued straight down through the band as wide as the leads, widened past it to
+# vias onto TopMetal1, and the ground tie continued up on Metal1 to a via onto Metal2
+def continued(wiring, tie_width=10.0):
+    for x1, x2 in ((-5.05, -1.05), (1.05, 5.05)):
+        wiring.box(TOPMETAL2, x1, -45, x2, -30)
+        wiring.box(TOPMETAL2, x1 - 2, -50, x2 + 2, -40.5)
+        wiring.box(TOPVIA2, x1, -49, x2, -46)
+        wiring.box(TOPMETAL1, x1 - 2, -50, x2 + 2, -45)
+    wiring.box(METAL1, -tie_width / 2, 30, tie_width / 2, 45)
+    wiring.box(VIA1, -2, 41, 2, 44)
+    wiring.box(METAL2, -5, 40, 5, 45)
+
+
+def clearance_cases(folder):
+    # a neighbour 5 nm inside the clearance and at it, on TopMetal2 right of the box, on Metal1
+    # left of it and as a TopVia1 above it, and off the upper right corner
+    for suffix, gap in (("in", 9.995), ("out", 10.0)):
+        case, wiring = clearance_case(f"clear_tm2_{suffix}")
+        wiring.box(TOPMETAL2, 29 + gap, -5, 45, 5)
+        case.write(folder)
+
+        case, wiring = clearance_case(f"clear_m1_{suffix}")
+        wiring.box(METAL1, -45, -5, -29 - gap, 5)
+        case.write(folder)
+
+        case, wiring = clearance_case(f"clear_via_{suffix}")
+        wiring.box(TOPVIA1, 15, 29 + gap, 15.42, 29.42 + gap)
+        case.write(folder)
+
+    # 7 um and 7.1 um out in both x and y, 9.899 and 10.041 um away
+    for suffix, step in (("in", 7.0), ("out", 7.1)):
+        case, wiring = clearance_case(f"clear_corner_{suffix}")
+        wiring.box(METAL3, 29 + step, 29 + step, 40, 40)
+        case.write(folder)
+
+    # the leads and the ground tie continued, in the cell's frame and turned and mirrored
+    case, wiring = clearance_case("continued")
+    continued(wiring)
+    case.write(folder)
+    case, wiring = clearance_case("continued_turned", places=((0, 0, 90, True),))
+    continued(wiring)
+    case.write(folder)
+    case, wiring = clearance_case("turned_in", places=((0, 0, 90, True),))
+    continued(wiring)
+    wiring.box(TOPMETAL2, 29 + 9.995, -5, 45, 5)
+    case.write(folder)
+
+    # LA 0.5 um wider from 5 um below the box, a wire of another net reaching LB 4 um below it, a
+    # via under LA inside the band, a piece in LA's way that does not touch it, and a tie 12 um wide
+    case, wiring = clearance_case("lead_widens")
+    continued(wiring)
+    wiring.box(TOPMETAL2, -5.55, -45, -5.05, -35)
+    case.write(folder)
+
+    case, wiring = clearance_case("lead_touched")
+    continued(wiring)
+    wiring.box(TOPMETAL2, 5.05, -36, 20, -34)
+    case.write(folder)
+
+    case, wiring = clearance_case("lead_via")
+    continued(wiring)
+    wiring.box(TOPVIA2, -4.5, -37, -1.5, -36)
+    case.write(folder)
+
+    case, wiring = clearance_case("lead_apart")
+    wiring.box(TOPMETAL2, -5.05, -45, -1.05, -33)
+    case.write(folder)
+
+    case, wiring = clearance_case("tie_widens")
+    continued(wiring, tie_width=12)
+    case.write(folder)
+
+    # two spirals side by side, their boxes 9.995 um and 10 um apart, where each shield reaches
+    # its box's edge
+    for suffix, gap in (("in", 9.995), ("out", 10.0)):
+        case, wiring = clearance_case(f"pair_{suffix}", places=((0, 0, 0, False), (58 + gap, 0, 0, False)))
+        case.write(folder)
+
+    # Metal3 3 um from the box on one side and 6 um from it on the other, in both orders
+    for name, left, right in (("nearest_left", 3, 6), ("nearest_right", 6, 3)):
+        case, wiring = clearance_case(name)
+        wiring.box(METAL3, -45, -5, -29 - left, 5)
+        wiring.box(METAL3, 29 + right, -5, 45, 5)
+        case.write(folder)
+
+
 # A 4 um by 2 um TRANS marker in a ring of Activ, pSD and Metal1, 0.5 um wide and 1 um clear of it,
 # with a row of 0.16 um contacts down the middle of the ring at a 0.18 um space. The bottom row
 # leaves a gap of the given width at its centre.
@@ -389,5 +504,6 @@ os.makedirs(folder, exist_ok=True)
 spiral_cases(folder)
 limit_cases(folder)
 geometry_cases(folder)
+clearance_cases(folder)
 hbt_cases(folder)
 empty_case(folder)

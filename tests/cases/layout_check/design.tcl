@@ -1,0 +1,3 @@
+# The clearance that draw_cases.py draws its spiral cases against, in um
+
+set spiral_clearance_um 10
