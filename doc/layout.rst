@@ -70,8 +70,8 @@ Checks
      - ``make klvs`` (its log must say the netlists match, because ``run_lvs.py`` exits 0 on a mismatch)
      - hbt_pair, the spirals, the six passive cells and the bias cell's mirror
    * - our own extraction
-     - ``make pex`` (KLayout-PEX 0.6.12, 2.5D, devices black-boxed, then ``layout/pex_convert.py``)
-     - the four spirals
+     - ``make pex`` (``layout/pex_prepare.py``, KLayout-PEX 0.6.12, 2.5D, devices black-boxed, then ``layout/pex_convert.py``)
+     - the four spirals, and any cell by ``make build/pex/CELL.spice``
    * - our own layout check
      - ``make check-layout`` (``rules/layout_check.py --sized sized/lna.tcl --design designs/lna.tcl``)
      - hbt_pair and the spirals
@@ -81,7 +81,7 @@ Checks
 
 The kit's LVS reads the spirals' w, s, d and nr_r back exactly as ``sized/lna.tcl`` gives them (``tests/spiral_layout.test``).
 
-Magic shorts a spiral's LA to LB, so signoff takes the spirals from our own extraction. The converter writes KLayout-PEX's result in the schematic's port order with the spiral as an ``inductor2`` call, and it fails unless KLayout-PEX's own LVS log says that the netlists match. ``make pex`` empties each output folder first, so a run never reads an earlier log (design review, finding 4).
+Magic shorts a spiral's LA to LB, so signoff takes the spirals, and later the top cell, from our own extraction. The converter writes KLayout-PEX's result in the schematic's port order with the spiral as an ``inductor2`` call, and it fails unless KLayout-PEX's own LVS log says that the netlists match. ``make pex`` empties each output folder first, so a run never reads an earlier log (design review, finding 4).
 
 KLayout-PEX sees no capacitance inside an IND box, while signoff wants an extraction to hold at least half of the wiring capacitance that Magic finds, and it counts only capacitors whose value it can read as a plain number. So the converter writes the spiral's own capacitance as capacitors beside the call. The call gets ``caps=0``, which leaves CA, CB and CU out of the model, and the three capacitors take the model's values at cap_cpara = 1 with the element multiplier ``m={cap_cpara}`` for the cap corner. The converter gets these values by running ngspice on a small deck that loads ``models/inductor2.lib`` itself, so the capacitance expressions stay in the model file alone and the numbers are exactly those of a one-piece call. For spiral_l1 the netlist reads:
 
@@ -180,6 +180,71 @@ A continuation must touch the cell's own metal of its exit. A via, another layer
 The clearance is 10 um. It counts from the IND box, which lies 6 um outside the octagon, so other metal stays at least 16 um from the outer turn. That is 1.6 times the 9.77 um between the bottom of TopMetal2 (11.23 um) and the top of the Metal1 shield (1.46 um). A trace at height h over a plane induces charge in proportion to h/(h² + x²) at a lateral offset x, so at 1.6 h the field that could reach a neighbour is down to 27 % of that under the trace, and it ends mostly on the shield that reaches 2 um past the octagon. The magnetic coupling falls off much more slowly. By the formula for parallel filaments (Grover, Inductance Calculations, 1946), the 35.6 um outer flat of L1 has a mutual inductance of 6.4 pH with a wire 16 um away and still 3.3 pH with one 36 um away, so a wider band would buy little there, while wide planes and loops are kept out at any width. The band cannot be much wider either, because every RF lead crosses it and the RF wiring outside an IND box is kept under 20 um. At 10 um a lead uses half of that budget, about 8 pH at the sizing's 0.8 pH/um, which Yucla's wiring estimates must count.
 
 The faults ``no_q1_ring``, ``no_spiral_shield`` and ``open_spiral`` of ``signoff/lna.toml`` remove the ring around Q1, the shield under L1 and the TopVia2 array at the inner end of L1's underpass, and the check catches all three in ``signoff run``.
+
+Extraction of a whole cell
+--------------------------
+
+The same flow extracts a cell with transistors, resistors, MIMs and several spirals, as the top cell will need. ``make build/pex/CELL.spice`` runs it on any cell with ``build/gds/CELL.gds``, ``netlist/CELL.spice`` and ``netlist/CELL.klvs.spice``, and ``make pex`` on the cells in ``PEX_CELLS`` of ``layout/pex.mk``. The top cell joins with one line there, ``PEX_CELLS += lna``. Three things stand between KLayout-PEX and such a cell, and ``layout/pex_prepare.py`` writes its two inputs into ``build/pex/CELL/input`` to get around them.
+
+* KLayout-PEX runs the kit's LVS deck without combining devices, so a MOS that the schematic writes with ng fingers must stand as ng devices. The prepared schematic is the LVS view with each MOS split into fingers ``NAME#1`` to ``NAME#ng`` of w/ng each, with ng taken from the call in ``netlist/*.spice``. A trial run on the bias cell with KLayout-PEX's LVS parameter ``combine_devices`` patched to true matched too, but moved the capacitances (OGATE to VDD12 from 36 to 57 fF), so the fingers are split in the schematic instead.
+* KLayout-PEX's copy of the deck extracts no cap_cmim whose bottom plate lies partly in the MIM's own cell and partly in its parent, as in hbt_pair, where its LVS then fails. The prepared layout is flattened.
+* The deck names a spiral's nets after the IND texts LA and LB, so two flat spirals would give two nets those names and make each a top-level port. The spiral cells (every cell that holds an IND box) therefore stay instances in the prepared layout. Every other cell is flattened and loses its net texts, so that only the top cell's labels name nets.
+
+The converter flattens the result into one subcircuit. It names every net and device as the schematic does, through the cross-reference in KLayout-PEX's LVS database, where a name inside an instance becomes the two joined by ``_``, as in Magic's extraction. The fingers of a MOS come together again as one call with its schematic name, the widths added and ng counted, and they must agree in model, length and nets. A MOS and a resistor keep the drain and the first end that the schematic gives them. On the bias cell the devices come out line for line as ``netlist/mirror.spice`` writes them. On the small top cell of ``tests/cases/pex/top_cell.py`` (hbt_pair, L1 from A to B1, L3 from E1 to GND) they read:
+
+.. code-block:: text
+
+   XP_XCVB2 GND VB2 cap_cmim w=16u l=16u
+   XP_XQ1 XP_collector1 B1 E1 GND npn13G2 Nx=10 le=0.9u we=0.07u
+   XP_XQ2 C2 VB2 XP_collector1 GND npn13G2 Nx=6 le=0.9u we=0.07u
+   XS1_XL1 A B1 GND inductor2 w=8.5u s=2.1u d=47.835u nr_r=2 feed=6u caps=0
+   XS3_XL3 E1 GND GND inductor2 w=2u s=2.1u d=18.04u nr_r=1 feed=6u caps=0
+
+KLayout-PEX puts the substrate on a net of its own, which the converter joins to the net of the devices' substrate terminals. That net must be a port, normally GND, which the p-taps tie to the substrate. A cell whose devices reach no substrate, such as mim_decouple, has its substrate capacitance put on the bench's ground 0, as Magic's extraction does, and says so in a comment. A spiral capacitor whose two ends fall on one net, such as L3's LB to the substrate, is left out. Metal that reaches no device gets 1e15 ohm to 0, so that ngspice has a DC path from it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - our extraction (fF)
+     - Magic (fF)
+     - of it on resistor bodies (fF)
+     - share
+     - signoff
+   * - mirror
+     - 267.75
+     - 409.69
+     - 29.72
+     - 0.65
+     - lvs and pex pass
+   * - mim_decouple
+     - 227.83
+     - 229.33
+     - 0
+     - 0.99
+     - lvs and pex pass
+   * - hbt_pair
+     - 23.66
+     - 25.14
+     - 0
+     - 0.94
+     - lvs and pex pass
+   * - vb2_bias
+     - 28.36
+     - 54.95
+     - 15.71
+     - 0.52
+     - lvs and pex pass
+   * - output_load
+     - 2.83
+     - 5.84
+     - 3.36
+     - 0.48
+     - lvs passes, pex fails under half
+
+Our figures are the sums of the capacitors in ``build/pex/CELL.spice`` from ``make build/pex/CELL.spice``, and Magic's those of ``build/extracted/CELL.spice`` from ``signoff extract signoff/lna.toml CELL`` (``signoff/bias.toml`` for mirror). The last column is ``signoff run --only lvs,pex`` on a configuration in ``build/`` that named each ``build/pex/CELL.spice`` as the cell's ``extracted``. It was not committed, since these cells are signed off on Magic's extraction. Magic takes the body of each rppd as a node of its own and counts its capacitance as wiring, while the kit's rppd model already holds it (its area and perimeter terms ``a1``, ``p1``). KLayout-PEX leaves the body inside its black box, which is why output_load falls short of half, and the resistors are a small part of the top cell. The other nets of mirror and vb2_bias also hold about a third less than Magic gives them, which we have not traced.
+
+KLayout-PEX took 15 to 18 s on mirror, the largest cell here, 4 to 6 s on mim_decouple, hbt_pair and a spiral, and 6 to 7.5 s on the small top cell, with one thread. ``make build/pex/CELL.spice`` took 16.3 s for mirror and 5 to 6.6 s for the others.
 
 Fixed capacitance of the ports
 ------------------------------

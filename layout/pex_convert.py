@@ -1,5 +1,10 @@
 #!/usr/bin/env python3
-"""Builds a cell's extracted netlist from KLayout-PEX's LVS netlist and capacitance CSV."""
+"""Builds a cell's extracted netlist from KLayout-PEX's LVS netlist, LVS database and capacitance CSV.
+
+The netlist is flat. Nets and devices take their names from the schematic through the LVS
+database's cross-reference, a net X1.N becoming X1_N as in Magic's extraction, and the fingers of
+a MOS (NAME#1 to NAME#ng in pex_prepare.py's view) become one call again.
+"""
 
 import argparse
 import csv
@@ -12,7 +17,11 @@ import subprocess
 import sys
 import tempfile
 
+import klayout.db as db
+
 SUBSTRATE = "VSUBS"
+GROUND = "0"
+FINGER = re.compile(r"#\d+$")
 CSV_HEADER = ["Device", "Net1", "Net2", "Capacitance [fF]", "Resistance [Ω]"]
 LVS_MATCH = "Congratulations! Netlists match."
 LVS_MISMATCH = "Netlists don't match"
@@ -157,33 +166,47 @@ def check_lvs(path):
         raise ConvertError(f"KLayout-PEX's LVS log has no match line ({path})")
 
 
-# devices of the LVS netlist as (name, model, nets, parameters)
-def lvs_devices(path, cell):
-    ports, body = subcircuit(read_text(path, "LVS netlist"), cell, path)
-    devices = []
-    for number, words in body:
-        where = f"{path} line {number}"
-        name = unescape(words[0])
-        split = next((index for index, word in enumerate(words) if "=" in word), len(words))
-        if split < 2:
-            raise ConvertError(f"{where}: no model on {name}")
-        model = words[split - 1]
-        nets = [unescape(word) for word in words[1:split - 1]]
-        if model not in MODELS:
-            raise ConvertError(f"{where}: {name}: no mapping for model {model}")
-        letter, count, _ = MODELS[model]
-        if name[0].upper() != letter or len(nets) != count:
-            raise ConvertError(f"{where}: {name} is no {model} with {count} terminals")
-        parameters = {}
-        for word in words[split:]:
-            key, equals, value = word.partition("=")
-            if not equals or not key or not value:
-                raise ConvertError(f"{where}: garbled parameter {word!r}")
-            parameters[key.lower()] = spice_number(value, where)
-        if parameters.get("m", 1) != 1:
-            raise ConvertError(f"{where}: {name} has m = {parameters['m']:g}")
-        devices.append((name, model, nets, parameters))
-    return ports, devices
+# every .subckt of a netlist as {name: (ports, [(line number, words)])}
+def subcircuits(text, path):
+    found = {}
+    current = None
+    for number, line in spice_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = (words[1], [unescape(word) for word in words[2:]], [])
+        elif keyword == ".ends" and current is not None:
+            found[current[0]] = current[1:]
+            current = None
+        elif current is not None:
+            current[2].append((number, words))
+    if current is not None:
+        raise ConvertError(f"{path}: .subckt {current[0]} has no .ends")
+    return found
+
+
+# a device line of the LVS netlist as (name, model, nets, parameters)
+def device_line(words, where):
+    name = unescape(words[0])
+    split = next((index for index, word in enumerate(words) if "=" in word), len(words))
+    if split < 2:
+        raise ConvertError(f"{where}: no model on {name}")
+    model = words[split - 1]
+    nets = [unescape(word) for word in words[1:split - 1]]
+    if model not in MODELS:
+        raise ConvertError(f"{where}: {name}: no mapping for model {model}")
+    letter, count, _ = MODELS[model]
+    if name[0].upper() != letter or len(nets) != count:
+        raise ConvertError(f"{where}: {name} is no {model} with {count} terminals")
+    parameters = {}
+    for word in words[split:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            raise ConvertError(f"{where}: garbled parameter {word!r}")
+        parameters[key.lower()] = spice_number(value, where)
+    if parameters.get("m", 1) != 1:
+        raise ConvertError(f"{where}: {name} has m = {parameters['m']:g}")
+    return name, model, nets, parameters
 
 
 def read_capacitances(path):
@@ -221,7 +244,7 @@ def spiral_feed(path):
 # the net that every substrate terminal sits on
 def substrate_net(devices):
     nets = set()
-    for _, model, terminals, _ in devices:
+    for _, model, terminals, _, _ in devices:
         index = MODELS[model][2]
         if index is not None:
             nets.add(terminals[index])
@@ -243,32 +266,168 @@ def count(parameters, key, name):
     return int(value)
 
 
-# parallel MOS fingers become one call with their widths added, as the schematic writes them
-def merge_fingers(devices):
-    merged = []
-    groups = {}
-    for device in devices:
-        name, model, nets, parameters = device
-        if MODELS[model][0] != "M":
-            merged.append(device)
+# The LVS database's cross-reference, for each layout circuit that it pairs with a schematic one:
+# {"nets": {layout net: schematic net}, "devices": {layout device: (schematic device, [(terminal,
+# net)] in the order of its class)}, "subcircuits": {layout instance: schematic instance}}, all by
+# their expanded names, and the nets of the layout's circuit cell. Every pair must match. The
+# layout's nets are taken from the database's own netlist, because walking the circuit that the
+# cross-reference hands out crashed KLayout 0.30.12 as Python exited.
+def cross_reference(path, cell):
+    if not os.path.isfile(path):
+        raise ConvertError(f"no LVS database {path}")
+    database = db.LayoutVsSchematic()
+    try:
+        database.read(path)
+    except RuntimeError as error:
+        raise ConvertError(f"cannot read the LVS database {path}: {str(error).splitlines()[0]}")
+    reference = database.xref()
+    if reference is None:
+        raise ConvertError(f"cannot read the LVS database {path}: it holds no cross-reference")
+    circuits = {}
+    for pair in reference.each_circuit_pair():
+        if pair.first() is None or pair.second() is None:
             continue
-        drain, gate, source, bulk = nets
-        length = parameter(parameters, "l", name)
-        key = (model, gate, bulk, frozenset((drain, source)), round(length * 1e12))
-        if key in groups:
-            group = groups[key]
-            group[3]["w"] += parameter(parameters, "w", name)
-            group[3]["ng"] += 1
-        else:
-            group = [name, model, nets, {"w": parameter(parameters, "w", name), "l": length, "ng": 1}]
-            groups[key] = group
-            merged.append(group)
-    return merged
+        name = pair.first().name
+        if pair.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+            raise ConvertError(f"the LVS database {path} says {name} does not match its schematic ({pair.status()})")
+        nets = {}
+        for net_pair in reference.each_net_pair(pair):
+            if net_pair.first() and net_pair.second():
+                nets[net_pair.first().expanded_name()] = net_pair.second().expanded_name()
+        devices = {}
+        for device_pair in reference.each_device_pair(pair):
+            drawn, wanted = device_pair.first(), device_pair.second()
+            if drawn and wanted:
+                terminals = []
+                for terminal in wanted.device_class().terminal_definitions():
+                    net = wanted.net_for_terminal(terminal.id())
+                    terminals.append((terminal.name, net.expanded_name() if net else None))
+                devices[drawn.expanded_name()] = (wanted.expanded_name(), terminals)
+        instances = {}
+        for instance_pair in reference.each_subcircuit_pair(pair):
+            if instance_pair.first() and instance_pair.second():
+                instances[instance_pair.first().expanded_name()] = instance_pair.second().expanded_name()
+        circuits[name] = {"nets": nets, "devices": devices, "subcircuits": instances}
+    if cell not in circuits:
+        raise ConvertError(f"the LVS database {path} pairs no schematic circuit with {cell}")
+    layout = database.netlist().circuit_by_name(cell)
+    if layout is None:
+        raise ConvertError(f"the LVS database {path} holds no layout circuit {cell}")
+    return circuits, {net.expanded_name() for net in layout.each_net()}
+
+
+# KLayout's SPICE reader turns names to upper case. Each word of the schematic, and each word
+# without its first letter, gives its own spelling back, unless two spellings differ in case only.
+def spellings(text):
+    found = {}
+    for word in re.findall(r"[^\s=()]+", text):
+        for form in (word, word[1:]):
+            if form:
+                found.setdefault(form.upper(), set()).add(form)
+    return {upper: forms.pop() for upper, forms in found.items() if len(forms) == 1}
+
+
+# A schematic name X1.X2.N, under the instances X3 of the layout's hierarchy, as one word
+# X3_X1_X2_N, each instance with its X given back. A device gets X and its element letter in
+# front, and a finger loses its number.
+def flat_name(instances, expanded, spelled, letter=None):
+    parts = [spelled.get(part, part) for part in instances + expanded.split(".")]
+    if letter is not None:
+        parts[-1] = "X" + letter + FINGER.sub("", parts[-1])
+    return "_".join(["X" + part for part in parts[:-1]] + [parts[-1]])
+
+
+# The net that the schematic puts first of the two ends that a device may swap, the drain of a
+# MOS and the first end of a resistor, with the index of the other end
+def first_end(model, terminals):
+    letter = MODELS[model][0]
+    if letter == "M":
+        return dict(terminals).get("D"), 2
+    if letter == "R" and terminals:
+        return terminals[0][1], 1
+    return None, None
+
+
+# The devices of the LVS netlist's hierarchy under the cell, each as (where, model, nets,
+# parameters, call name), with the nets inside an instance named by the path of layout instances.
+# Each device is named and each MOS and resistor turned as the schematic has it. Returns the
+# devices and {net: name} of the nets inside instances.
+def flat_devices(netlist, path, cell, reference, spelled):
+    found = []
+    inner = {}
+
+    def walk(circuit, connections, drawn, wanted):
+        if circuit not in reference:
+            raise ConvertError(f"the LVS database pairs no schematic circuit with {circuit}")
+        _, body = netlist[circuit]
+        names = reference[circuit]
+
+        def net(local):
+            if local in connections:
+                return connections[local]
+            key = "/".join(drawn + [local])
+            if key not in inner:
+                inner[key] = flat_name(wanted, names["nets"][local], spelled) if local in names["nets"] \
+                    else "n" + re.sub(r"[^A-Za-z0-9_]", "", key)
+            return key
+
+        for number, words in body:
+            where = f"{path} line {number}"
+            if words[0][0] in "Xx":
+                child = words[-1]
+                if child not in netlist or len(words) - 2 != len(netlist[child][0]):
+                    raise ConvertError(f"{where}: {words[0]} calls {child}, which the netlist does not define "
+                                       f"with {len(words) - 2} ports")
+                instance = unescape(words[0])[1:]
+                if instance not in names["subcircuits"]:
+                    raise ConvertError(f"{where}: {words[0]}: no schematic instance in the LVS database's "
+                                       f"cross-reference")
+                ports = netlist[child][0]
+                walk(child, dict(zip(ports, (net(unescape(word)) for word in words[1:-1]))),
+                     drawn + [unescape(words[0])], wanted + names["subcircuits"][instance].split("."))
+                continue
+            name, model, nets, parameters = device_line(words, where)
+            if name[1:] not in names["devices"]:
+                raise ConvertError(f"{where}: {name}: no schematic device in the LVS database's cross-reference")
+            device, terminals = names["devices"][name[1:]]
+            first, other = first_end(model, terminals)
+            mapped = [names["nets"].get(local) for local in nets]
+            if first is not None and mapped[other] == first and mapped[0] != first:
+                nets = list(nets)
+                nets[0], nets[other] = nets[other], nets[0]
+            call = flat_name(wanted, device, spelled, MODELS[model][0])
+            found.append((where, model, [net(local) for local in nets], parameters, call))
+
+    if cell not in netlist:
+        raise ConvertError(f"{path} holds no complete .subckt {cell}")
+    walk(cell, {port: port for port in netlist[cell][0]}, [], [])
+    return found, inner
+
+
+# One call for each schematic device. The fingers of a MOS must agree in model, length, gate, bulk
+# and drain and source, and their widths add up. Returns a list of (call name, model, nets,
+# parameters) in the order of the names.
+def schematic_devices(devices):
+    calls = {}
+    for where, model, nets, parameters, call in devices:
+        if MODELS[model][0] != "M":
+            if call in calls:
+                raise ConvertError(f"{where}: {call} stands for two devices of the layout")
+            calls[call] = (call, model, nets, parameters)
+            continue
+        if call not in calls:
+            calls[call] = (call, model, nets, {"w": 0.0, "l": parameter(parameters, "l", where), "ng": 0})
+        _, first_model, first_nets, merged = calls[call]
+        if (first_model != model or abs(merged["l"] - parameter(parameters, "l", where)) > 1e-12
+                or first_nets != nets):
+            raise ConvertError(f"{where}: the fingers of {call} differ in model, length or nets")
+        merged["w"] += parameter(parameters, "w", where)
+        merged["ng"] += 1
+    return [calls[call] for call in sorted(calls)]
 
 
 def device_call(device, rename, feed):
     name, model, nets, parameters = device
-    instance = "X" + re.sub(r"[^A-Za-z0-9_]", "", name)
     terminals = " ".join(rename[net] for net in nets)
     letter = MODELS[model][0]
     if letter == "Q":
@@ -285,7 +444,7 @@ def device_call(device, rename, feed):
     else:
         model = "inductor2"
         values = spiral_geometry(parameters, name, feed) + " caps=0"
-    return f"{instance} {terminals} {model} {values}"
+    return f"{name} {terminals} {model} {values}"
 
 
 def spiral_geometry(parameters, name, feed):
@@ -344,16 +503,16 @@ def spiral_capacitances(model, geometries):
 
 # The capacitors that the call with caps=0 leaves out, beside it. Their values are those at
 # cap_cpara = 1, because signoff reads a capacitor's value only as a plain number, and the element
-# multiplier carries the cap corner.
+# multiplier carries the cap corner. One whose ends are on the same net, as for a lead on the
+# substrate's net, is left out.
 def spiral_capacitors(device, rename, capacitances):
     name, _, nets, _ = device
-    base = "C" + re.sub(r"[^A-Za-z0-9_]", "", name)
+    base = "C" + name[1:]
     la, lb, substrate = (rename[net] for net in nets)
-    first, second, across = capacitances
-    lines = [f"{base}A {la} {substrate} {first * 1e15:.6g}f m={{cap_cpara}}",
-             f"{base}B {lb} {substrate} {second * 1e15:.6g}f m={{cap_cpara}}"]
-    if across > 0:
-        lines.append(f"{base}U {la} {lb} {across * 1e15:.6g}f m={{cap_cpara}}")
+    lines = []
+    for suffix, (first, second), value in zip("ABU", ((la, substrate), (lb, substrate), (la, lb)), capacitances):
+        if value > 0 and first != second:
+            lines.append(f"{base}{suffix} {first} {second} {value * 1e15:.6g}f m={{cap_cpara}}")
     return lines
 
 
@@ -363,71 +522,90 @@ def run_files(run, cell):
         raise ConvertError(f"{run} holds {len(folders)} KLayout-PEX result folders of {cell}, not one")
     folder = folders[0]
     return (os.path.join(folder, f"{cell}_lvs.log"), os.path.join(folder, f"{cell}_extracted.cir"),
-            os.path.join(folder, f"{cell}_k25d_pex_netlist.csv"))
+            os.path.join(folder, f"{cell}_k25d_pex_netlist.csv"), os.path.join(folder, f"{cell}.lvsdb.gz"))
 
 
-def convert(cell, run, schematic, sized, model):
-    lvs_log, lvs_netlist, capacitance_csv = run_files(run, cell)
+def convert(cell, run, schematic, sized, model_file, lvs_schematic):
+    lvs_log, lvs_netlist, capacitance_csv, database = run_files(run, cell)
     check_lvs(lvs_log)
     ports = schematic_ports(schematic, cell)
-    extracted_ports, devices = lvs_devices(lvs_netlist, cell)
+    netlist = subcircuits(read_text(lvs_netlist, "LVS netlist"), lvs_netlist)
+    if cell not in netlist:
+        raise ConvertError(f"{lvs_netlist} holds no complete .subckt {cell}")
+    extracted_ports = netlist[cell][0]
     if sorted(extracted_ports) != sorted(ports):
         raise ConvertError(f"the extracted ports {' '.join(extracted_ports)} are not the schematic's "
                            f"{' '.join(ports)}")
     capacitances = read_capacitances(capacitance_csv)
+    reference, layout_nets = cross_reference(database, cell)
+    spelled = spellings(read_text(lvs_schematic, "LVS schematic"))
+    devices, inner = flat_devices(netlist, lvs_netlist, cell, reference, spelled)
 
-    # the substrate takes the name of the net that the taps tie it to
-    nets = set(extracted_ports)
-    for _, _, terminals, _ in devices:
-        nets.update(terminals)
+    # nets by their schematic names, and those that have none by their layout names
+    top = reference[cell]["nets"]
+    rename = {port: port for port in ports}
+    for net in sorted(layout_nets - set(ports)):
+        rename[net] = flat_name([], top[net], spelled) if net in top else "n" + re.sub(r"[^A-Za-z0-9_]", "", net)
+    rename.update(inner)
+    taken = {}
+    for net, name in rename.items():
+        if name.upper() in taken or name == GROUND:
+            raise ConvertError(f"nets {taken.get(name.upper(), GROUND)} and {net} would both be named {name}")
+        taken[name.upper()] = net
+    for where, _, terminals, _, _ in devices:
+        for net in terminals:
+            if net not in rename:
+                raise ConvertError(f"{where}: net {net} is not in the LVS database")
+
+    # the substrate takes the name of the net that the taps tie it to, or the ground of the bench
+    # where no device reaches it, as in Magic's extraction
     substrate = substrate_net(devices)
+    notes = []
     if any(SUBSTRATE in (first, second) for first, second, _, _ in capacitances):
         if substrate is None:
-            raise ConvertError("no device terminal names the substrate net")
-        if substrate not in ports:
+            rename[SUBSTRATE] = GROUND
+            notes.append(f"* No device of {cell} reaches the substrate, so its capacitance goes to {GROUND}.")
+        elif substrate not in ports:
             raise ConvertError(f"the substrate net {substrate} is no port, so no tap ties it")
-    rename = {}
-    for net in sorted(nets):
-        if net in ports or re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", net):
-            rename[net] = net
-    for net in sorted(nets):
-        if net not in rename:
-            base = "n" + re.sub(r"[^A-Za-z0-9_]", "", net)
-            while base in rename.values():
-                base += "_"
-            rename[net] = base
-    if substrate is not None:
-        rename[SUBSTRATE] = rename[substrate]
+        else:
+            rename[SUBSTRATE] = rename[substrate]
 
     # capacitances between the same two nets add up, and those within one net are dropped
     totals = {}
     pairs = {}
     for first, second, value, where in capacitances:
         for net in (first, second):
-            if net not in rename:
+            if net not in layout_nets and net != SUBSTRATE:
                 raise ConvertError(f"{where}: net {net} is not in the LVS netlist")
         pair = (rename[first], rename[second])
         if pair[0] != pair[1]:
             key = frozenset(pair)
             pairs.setdefault(key, pair)
             totals[key] = totals.get(key, 0.0) + value
+    totals = {key: value for key, value in totals.items() if value > 0}
 
-    feed = spiral_feed(sized) if any(model == "inductor" for _, model, _, _ in devices) else 0.0
-    lines = [f"* {cell} extracted by KLayout-PEX (2.5D, devices black-boxed), from {run}",
+    merged = schematic_devices(devices)
+    feed = spiral_feed(sized) if any(model == "inductor" for _, model, _, _ in merged) else 0.0
+    lines = [f"* {cell} extracted by KLayout-PEX (2.5D, devices black-boxed), from {run}", *notes,
              "",
              f".subckt {cell} {' '.join(ports)}"]
-    merged = merge_fingers(devices)
     spirals = [device for device in merged if device[1] == "inductor"]
-    capacitances = {}
+    spiral_caps = {}
     if spirals:
         geometries = [spiral_geometry(device[3], device[0], feed) for device in spirals]
-        capacitances = dict(zip((device[0] for device in spirals), spiral_capacitances(model, geometries)))
+        spiral_caps = dict(zip((device[0] for device in spirals), spiral_capacitances(model_file, geometries)))
+    device_nets = set(ports)
     for device in merged:
         lines.append(device_call(device, rename, feed))
-        if device[0] in capacitances:
-            lines += spiral_capacitors(device, rename, capacitances[device[0]])
+        device_nets.update(rename[net] for net in device[2])
+        if device[0] in spiral_caps:
+            lines += spiral_capacitors(device, rename, spiral_caps[device[0]])
     for index, (key, value) in enumerate(totals.items(), 1):
         lines.append(f"C{index} {pairs[key][0]} {pairs[key][1]} {value:.6g}f")
+
+    # ngspice needs a DC path from metal that reaches no device, as Magic's extraction gives it
+    floating = sorted({net for key in totals for net in key} - device_nets - {GROUND})
+    lines += [f"Rfloat{index} {net} {GROUND} 1e15" for index, net in enumerate(floating, 1)]
     lines.append(f".ends {cell}")
     return "\n".join(lines) + "\n"
 
@@ -438,6 +616,7 @@ def main():
     parser.add_argument("run", help="KLayout-PEX's output folder (--out-dir)")
     parser.add_argument("output")
     parser.add_argument("--schematic", help="default netlist/CELL.spice")
+    parser.add_argument("--lvs-schematic", required=True, help="the schematic of KLayout-PEX's LVS, which spells the names")
     parser.add_argument("--sized", default="sized/lna.tcl")
     parser.add_argument("--model", default="models/inductor2.lib", help="the spiral model")
     parser.add_argument("--kpex-log", required=True, help="KLayout-PEX's console output")
@@ -447,7 +626,8 @@ def main():
 
     try:
         check_kpex(arguments.kpex_log, arguments.kpex_status)
-        netlist = convert(arguments.cell, arguments.run, schematic, arguments.sized, arguments.model)
+        netlist = convert(arguments.cell, arguments.run, schematic, arguments.sized, arguments.model,
+                          arguments.lvs_schematic)
     except ConvertError as error:
         print(f"pex_convert: {arguments.cell}: {error}", file=sys.stderr)
         return 1
