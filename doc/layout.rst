@@ -190,7 +190,7 @@ The same flow extracts a cell with transistors, resistors, MIMs and several spir
 * KLayout-PEX's copy of the deck extracts no cap_cmim whose bottom plate lies partly in the MIM's own cell and partly in its parent, as in hbt_pair, where its LVS then fails. The prepared layout is flattened.
 * The deck names a spiral's nets after the IND texts LA and LB, so two flat spirals would give two nets those names and make each a top-level port. The spiral cells (every cell that holds an IND box) therefore stay instances in the prepared layout. Every other cell is flattened and loses its net texts, so that only the top cell's labels name nets.
 
-The converter flattens the result into one subcircuit. It names every net and device as the schematic does, through the cross-reference in KLayout-PEX's LVS database, where a name inside an instance becomes the two joined by ``_``, as in Magic's extraction. The fingers of a MOS come together again as one call with its schematic name, the widths added and ng counted, and they must agree in model, length and nets. A MOS and a resistor keep the drain and the first end that the schematic gives them. On the bias cell the devices come out line for line as ``netlist/mirror.spice`` writes them. On the small top cell of ``tests/cases/pex/top_cell.py`` (hbt_pair, L1 from A to B1, L3 from E1 to GND) they read:
+The converter flattens the result into one subcircuit. It names every net and device as the schematic does, through the cross-reference in KLayout-PEX's LVS database, where a name inside an instance becomes the two joined by ``_``, as in Magic's extraction. The fingers of a MOS come together again as one call with its schematic name, the widths added and ng counted, and they must agree in model, length and nets. A MOS and a resistor keep the drain and the first end that the schematic gives them. On the bias cell the devices come out line for line as ``netlist/mirror.spice`` writes them. On the small top cell of ``tests/cases/pex/top_cell.py`` (hbt_pair, L1 from the port A to B1, L3 from E1 to GND) they read:
 
 .. code-block:: text
 
@@ -199,6 +199,8 @@ The converter flattens the result into one subcircuit. It names every net and de
    XP_XQ2 C2 VB2 XP_collector1 GND npn13G2 Nx=6 le=0.9u we=0.07u
    XS1_XL1 A B1 GND inductor2 w=8.5u s=2.1u d=47.835u nr_r=2 feed=6u caps=0
    XS3_XL3 E1 GND GND inductor2 w=2u s=2.1u d=18.04u nr_r=1 feed=6u caps=0
+
+A label on an inner net of the top cell, such as E1 in that cell, makes a port of KLayout-PEX's layout netlist. The converter takes it as the inner net that the cross-reference pairs it with, and fails on one that pairs with no inner net of the schematic. Every port of the schematic must be a port of the layout.
 
 KLayout-PEX puts the substrate on a net of its own, which the converter joins to the net of the devices' substrate terminals. That net must be a port, normally GND, which the p-taps tie to the substrate. A cell whose devices reach no substrate, such as mim_decouple, has its substrate capacitance put on the bench's ground 0, as Magic's extraction does, and says so in a comment. A spiral capacitor whose two ends fall on one net, such as L3's LB to the substrate, is left out. Metal that reaches no device gets 1e15 ohm to 0, so that ngspice has a DC path from it.
 

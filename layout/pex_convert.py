@@ -533,16 +533,23 @@ def convert(cell, run, schematic, sized, model_file, lvs_schematic):
     if cell not in netlist:
         raise ConvertError(f"{lvs_netlist} holds no complete .subckt {cell}")
     extracted_ports = netlist[cell][0]
-    if sorted(extracted_ports) != sorted(ports):
-        raise ConvertError(f"the extracted ports {' '.join(extracted_ports)} are not the schematic's "
-                           f"{' '.join(ports)}")
+    missing = [port for port in ports if port not in extracted_ports]
+    if missing:
+        raise ConvertError(f"the extracted ports {' '.join(extracted_ports)} lack the schematic's "
+                           f"{' '.join(missing)}")
     capacitances = read_capacitances(capacitance_csv)
     reference, layout_nets = cross_reference(database, cell)
+
+    # a label on an inner net of the top cell makes a port of the layout, which must be an inner
+    # net of the schematic too
+    top = reference[cell]["nets"]
+    for port in extracted_ports:
+        if port not in ports and (port not in top or top[port].upper() in (name.upper() for name in ports)):
+            raise ConvertError(f"the extracted port {port} is no inner net of the schematic")
     spelled = spellings(read_text(lvs_schematic, "LVS schematic"))
     devices, inner = flat_devices(netlist, lvs_netlist, cell, reference, spelled)
 
     # nets by their schematic names, and those that have none by their layout names
-    top = reference[cell]["nets"]
     rename = {port: port for port in ports}
     for net in sorted(layout_nets - set(ports)):
         rename[net] = flat_name([], top[net], spelled) if net in top else "n" + re.sub(r"[^A-Za-z0-9_]", "", net)
@@ -570,19 +577,18 @@ def convert(cell, run, schematic, sized, model_file, lvs_schematic):
         else:
             rename[SUBSTRATE] = rename[substrate]
 
-    # capacitances between the same two nets add up, and those within one net are dropped
+    # capacitances between the same two nets add up, in the order of the names with 0 last, and
+    # those within one net are dropped
     totals = {}
-    pairs = {}
     for first, second, value, where in capacitances:
         for net in (first, second):
             if net not in layout_nets and net != SUBSTRATE:
                 raise ConvertError(f"{where}: net {net} is not in the LVS netlist")
-        pair = (rename[first], rename[second])
+        pair = tuple(sorted((rename[first], rename[second]), key=lambda name: (name == GROUND, name)))
         if pair[0] != pair[1]:
-            key = frozenset(pair)
-            pairs.setdefault(key, pair)
-            totals[key] = totals.get(key, 0.0) + value
-    totals = {key: value for key, value in totals.items() if value > 0}
+            totals[pair] = totals.get(pair, 0.0) + value
+    totals = {pair: totals[pair] for pair in sorted(totals, key=lambda pair: [(name == GROUND, name) for name in pair])
+              if totals[pair] > 0}
 
     merged = schematic_devices(devices)
     feed = spiral_feed(sized) if any(model == "inductor" for _, model, _, _ in merged) else 0.0
@@ -600,8 +606,8 @@ def convert(cell, run, schematic, sized, model_file, lvs_schematic):
         device_nets.update(rename[net] for net in device[2])
         if device[0] in spiral_caps:
             lines += spiral_capacitors(device, rename, spiral_caps[device[0]])
-    for index, (key, value) in enumerate(totals.items(), 1):
-        lines.append(f"C{index} {pairs[key][0]} {pairs[key][1]} {value:.6g}f")
+    for index, ((first, second), value) in enumerate(totals.items(), 1):
+        lines.append(f"C{index} {first} {second} {value:.6g}f")
 
     # ngspice needs a DC path from metal that reaches no device, as Magic's extraction gives it
     floating = sorted({net for key in totals for net in key} - device_nets - {GROUND})

@@ -1,7 +1,8 @@
 # A small top cell for the extraction of a whole LNA: hbt_pair, spiral_l1 and spiral_l3 from the
 # built leaf cells, wired on TopMetal2 with a TopMetal1 crossing and via stacks down to the pins.
-# L3 runs from E1 to GND and L1 from the port A to B1, and C2 and VB2 are labelled on hbt_pair's
-# own pins. It ignores the spiral clearance, which is no matter for the extraction.
+# L3 runs from E1 to GND and L1 from the port A to B1, C2 and VB2 are labelled on hbt_pair's own
+# pins, and the inner net E1 carries a label too. It ignores the spiral clearance, which is no
+# matter for the extraction.
 # Run as top_cell.py GDS_FOLDER OUT.gds with a Python that has KLayout's module.
 import sys
 
@@ -75,9 +76,10 @@ box(TOPMETAL2, 7.325, -30, 90.235, -28)
 box(TOPMETAL2, 7.325, -30, 9.325, -3.63)
 stack(7.325, -4.63, 9.325, -3.63, 10, TOPMETAL2)
 
-# the port A on L1's LA, and C2 and VB2 on hbt_pair's pins
+# the port A on L1's LA, C2 and VB2 on hbt_pair's pins, and the inner net E1 labelled as a probe
 box(TOPMETAL2, 71.135, 20, 79.635, 34)
 text(TOPMETAL2, "A", 75.385, 21)
+text(TOPMETAL2, "E1", -9, -20)
 text(10, "C2", 8.325, 11.59)
 text(67, "VB2", -1.775, 13.53)
 
