@@ -188,7 +188,7 @@ The same flow extracts a cell with transistors, resistors, MIMs and several spir
 
 * KLayout-PEX runs the kit's LVS deck without combining devices, so a MOS that the schematic writes with ng fingers must stand as ng devices. The prepared schematic is the LVS view with each MOS split into fingers ``NAME#1`` to ``NAME#ng`` of w/ng each, with ng taken from the call in ``netlist/*.spice``. A trial run on the bias cell with KLayout-PEX's LVS parameter ``combine_devices`` patched to true matched too, but moved the capacitances (OGATE to VDD12 from 36 to 57 fF), so the fingers are split in the schematic instead.
 * KLayout-PEX's copy of the deck extracts no cap_cmim whose bottom plate lies partly in the MIM's own cell and partly in its parent, as in hbt_pair, where its LVS then fails. The prepared layout is flattened.
-* The deck names a spiral's nets after the IND texts LA and LB, so two flat spirals would give two nets those names and make each a top-level port. The spiral cells (every cell that holds an IND box) therefore stay instances in the prepared layout. Every other cell is flattened and loses its net texts, so that only the top cell's labels name nets.
+* The deck names a spiral's nets after the IND texts LA and LB, so two flat spirals would give two nets those names and make each a top-level port. The spiral cells (every cell that holds an IND box) therefore stay instances in the prepared layout, and the schematic must hold each as a subcircuit of the same name, so that the LVS pairs the two. Every other cell is flattened and loses its net texts, so that only the top cell's labels name nets.
 
 The converter flattens the result into one subcircuit. It names every net and device as the schematic does, through the cross-reference in KLayout-PEX's LVS database, where a name inside an instance becomes the two joined by ``_``, as in Magic's extraction. The fingers of a MOS come together again as one call with its schematic name, the widths added and ng counted, and they must agree in model, length and nets. A MOS and a resistor keep the drain and the first end that the schematic gives them. On the bias cell the devices come out line for line as ``netlist/mirror.spice`` writes them. On the small top cell of ``tests/cases/pex/top_cell.py`` (hbt_pair, L1 from the port A to B1, L3 from E1 to GND) they read:
 
@@ -210,7 +210,7 @@ KLayout-PEX puts the substrate on a net of its own, which the converter joins to
    * - cell
      - our extraction (fF)
      - Magic (fF)
-     - of it on resistor bodies (fF)
+     - Magic's on rppd bodies (fF)
      - share
      - signoff
    * - mirror
