@@ -133,7 +133,7 @@ The figures after extraction are in the tables above. The fault ``narrow_followe
 Special cases
 -------------
 
-The output PMOS keeps working with the drain at VBE of QR, about 0.94 V at -40 C, so with VDD12 at 1.14 V it has 0.2 V of headroom. There IB1 falls 5.3 % against its value at 0.34 V, and the output device is still saturated. At the corner crossings, which CI does not run, runs of the schematic made while the cell was designed, outside the repository, moved IB1 by -5.7 % (ss, wcs, -40 C, 1.14 V), +0.1 % (ff, bcs, 85 C, 1.14 V), +21.8 % (ss transistors with bcs passives) and -17.7 % (ff transistors with wcs passives). The last two lie outside the 12 % budget of the plan, because the cancellation rests on the rppd corner pairing with the transistor corner, so they are listed as ``yucla:miss:bias_crossings`` in ``signoff/pending``.
+The output PMOS keeps working with the drain at VBE of QR, about 0.94 V at -40 C, so with VDD12 at 1.14 V it has 0.2 V of headroom. There IB1 falls 5.3 % against its value at 0.34 V, and the output device is still saturated. At the corner crossings, which CI does not run, runs of the schematic made while the cell was designed, outside the repository, moved IB1 by -5.7 % (ss, wcs, -40 C, 1.14 V) and +0.1 % (ff, bcs, 85 C, 1.14 V). The cancellation rests on the rppd corner pairing with the transistor corner, so ss transistors with bcs passives and ff transistors with wcs passives move IB1 outside the 12 % budget of the plan. Runs outside the repository showed both crossings beyond the budget, at a temperature, supply and HBT corner that were not recorded and are not the worst of the range, and with ss transistors and bcs passives at 1.14 V the drain row fails as well. No run of the repository measures them yet (``yucla:study:crossings``). Both are listed as ``yucla:miss:bias_crossings`` in ``signoff/pending``.
 
 Layout
 ------

@@ -89,4 +89,4 @@ Cases of the second review
      - Mismatch has no budget. At fast_cold the plan expects 10.75 mA against the 12 mA supply limit, a margin of 11.6 %. Three sigma of mirror mismatch (about 15 % at 5 % sigma) would take the supply to about 12.4 mA, and the same spread downwards at slow_hot costs S21 and NF.
      - The bias current of Q1 has a three-sigma mismatch budget of 10 % about its mean, shared by the NMOS and PMOS mirrors and the QR to Q1 ratio, which leaves 1.6 % of the fast_cold supply margin for the rest. Shared by root sum of squares, each of the three stages may spread by at most 5.8 % in three sigma (a sigma/mean of 1.9 %), which sets the area and overdrive of its devices.
      - the rows s11_mismatch, s21_mismatch, nf_mismatch and supply_mismatch of ``signoff/lna.toml``, 40 fixed seeds at slow_hot and fast_cold against the locked limits
-     - rows written, open until the benches and the bias cell exist (``lna:spec:*_mismatch``)
+     - The rows are written and open until the benches of the extracted LNA exist (``lna:spec:*_mismatch``). The kit's HBT mismatch model gives every npn13G2 an area factor of 10 % sigma whatever its Nx, so the QR to Q1 ratio alone spreads by about 14 % sigma by root sum of squares against the 3.3 % sigma of the whole budget. The built cells already fail s11_mismatch at fast_cold under the kit's mismatch models.

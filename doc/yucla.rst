@@ -316,6 +316,8 @@ Limits of the model
 
 The layout (doc/layout.rst) brings the second turn out differently from what the model assumes. Its TopMetal1 crossing is (1 + sqrt 2)(w + s) long and overlaps the other node's TopMetal2 over about 1.3 times the w^2 of the model, so c_under reads about 0.3 fF low for L1 and L2. A second turn also needs room on the bottom flat for the crossing's landing, (d + 3 w + s)(sqrt 2 - 1) >= 3 w + 2 s, which the sizing does not check. L1 and L2 clear it by 1.5 and 1.2 um.
 
+The modified Wheeler expression has no term for the metal's thickness, and its constants were fitted to spirals of several turns. On a single narrow turn of the 3 um thick TopMetal2 the thickness sets the loop's geometric mean distance, and the expression reads high. For the turn of L3 alone (w 2 um, d 18.04 um) it gives 41.8 pH. The loop formula of a ring of the same perimeter and cross-section, mu0 R (ln(8 R / g) - 2) with R = 10.57 um from the mean perimeter of 66.41 um and g = 0.2235 (w + t) = 1.12 um, gives 30.9 pH by hand, and a ring encloses a little more area than an octagon of the same perimeter. L3 and the S11 margin at slow_hot (section The sized LNA) are therefore optimistic. The check against lEstim cannot show this, because lEstim is the PCell's fixed default and not computed from the geometry.
+
 The Sakurai and Tamaru expression assumes oxide all around the line, but TopMetal2 is covered by 0.4 um of nitride and then air. The nitride and air have a lower permittivity than oxide, so c_ox is likely to read high. The shielding rule between turns is our own and has not been held to a field solve here, since no field solver is installed. The resistance leaves out the proximity effect between turns and any loss in the shield. Both make the model's Q optimistic, and the Q of wide traces most of all, so the search tends to pick the widest trace that fits.
 
 The sized LNA
@@ -345,7 +347,7 @@ The values below come from ``sized/lna.tcl`` and ``sized/lna.report`` as written
      - 337 pH
      - w 7.5 um, 2 turns, d 42.655 um
    * - L3
-     - 44.0 pH
+     - 44.0 pH, which the model reads high (section Limits of the model)
      - w 2 um, 1 turn, d 18.04 um
    * - L4
      - 266 pH
@@ -401,7 +403,7 @@ The band figures are the worse of two cases, the wiring estimates once and no wi
      - 9.48
      - -23.6, -12.6
 
-Every target of the sizing is held at every corner but one. S11 at slow_hot reaches -11.47 dB at 38 GHz against the sizing's -11.5 dB, so it is listed in ``signoff/pending`` as ``yucla:miss:size_s11_slow_hot``. The specification's -10 dB holds there with 1.47 dB to spare. Three attempts were recorded, each a whole ``bin/yucla size`` run:
+Every target of the sizing is held at every corner but one. S11 at slow_hot reaches -11.47 dB at 38 GHz against the sizing's -11.5 dB, so it is listed in ``signoff/pending`` as ``yucla:miss:size_s11_slow_hot``. The specification's -10 dB holds there with 1.47 dB to spare in Yucla's model, but that margin rests on an L3 that the model reads high, so it is optimistic (section Limits of the model). Three attempts were recorded, each a whole ``bin/yucla size`` run:
 
 .. list-table::
    :header-rows: 1
