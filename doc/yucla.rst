@@ -403,7 +403,7 @@ The band figures are the worse of two cases, the wiring estimates once and no wi
      - 9.48
      - -23.6, -12.6
 
-Every target of the sizing is held at every corner but one. S11 at slow_hot reaches -11.47 dB at 38 GHz against the sizing's -11.5 dB, so it is listed in ``signoff/pending`` as ``yucla:miss:size_s11_slow_hot``. The specification's -10 dB holds there with 1.47 dB to spare in Yucla's model, but that margin rests on an L3 that the model reads high, so it is optimistic (section Limits of the model). Three attempts were recorded, each a whole ``bin/yucla size`` run:
+Every target of the sizing is held at every corner but one. S11 at slow_hot reaches -11.47 dB at 38 GHz against the sizing's -11.5 dB, so it is listed in ``signoff/pending`` as ``yucla:miss:size_s11_slow_hot``. The specification's -10 dB holds there with 1.47 dB to spare in Yucla's model, a margin that section Limits of the model shows to be optimistic. Three attempts were recorded, each a whole ``bin/yucla size`` run:
 
 .. list-table::
    :header-rows: 1
